@@ -3,6 +3,7 @@ import klayout.db as db
 
 from taucap import tech
 from taucap.primitives.draw import box, cut_array, export, port
+from taucap.primitives.cap_array import cap_array
 from taucap.primitives.guard_ring import guard_ring, tap
 from taucap.primitives.mos import mos
 
@@ -62,3 +63,17 @@ CELLS = {
     "tc_mos_p": tc_mos_p,
     "tc_ring": tc_ring,
 }
+
+
+def tc_capunit(layout):
+    """One active pair cell among dummies, its inner node labelled for the bench."""
+    return cap_array(layout, groups=(1,), name="tc_capunit", inner_port=True)
+
+
+def tc_ccarray(layout):
+    """Common-centroid test array of groups of 1, 1, 2, 4 and 8 pair cells."""
+    return cap_array(layout, groups=(1, 1, 2, 4, 8), name="tc_ccarray")
+
+
+CELLS["tc_capunit"] = tc_capunit
+CELLS["tc_ccarray"] = tc_ccarray

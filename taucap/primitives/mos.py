@@ -12,7 +12,7 @@ GATE_TO_CONTACT = 0.11           # Cnt_f
 ENDCAP = 0.18                    # Gat_c
 M1_STRIP = 0.21                  # wide enough for a Via1 with its end enclosure
 BAR = 0.30                       # gate bar, one contact with its poly enclosure
-STRAP = 0.26
+STRAP = 0.30
 
 
 def column_width():

@@ -174,7 +174,7 @@ def cap_array(layout, groups=(1, 1, 2, 4, 8), name=None, inner_port=False):
 
     if inner_port:
         r, c, trans = first_active
-        x1, y1 = g.mim_x + 0.1, g.plate_edge + 0.1
+        x1, y1 = g.mim_x + 0.1, g.plate_bottom + 0.1
         shape = db.Box(um(x1), um(y1), um(x1 + 0.5), um(y1 + 0.5)).transformed(trans)
         port(cell, "Metal5", "N", *(v * tech.DBU for v in (shape.left, shape.bottom, shape.right, shape.top)))
     return cell

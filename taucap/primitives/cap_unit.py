@@ -16,34 +16,46 @@ RESET_L = 0.45
 
 @dataclass(frozen=True)
 class PairGeometry:
-    """Positions in um inside one pair cell, drawn with CiA (TOP) above CiB (the bit's plate)."""
+    """Positions in um inside one pair cell, drawn with CiA (TOP) above CiB (the bit's plate).
+
+    CiB's plate reaches past the inner-node plate by `reach` on the sides that face
+    a neighbour's CiB plate. A neighbour's plate then stands between this plate and
+    the neighbour's inner node, which takes the fringe field that would otherwise
+    couple one bit's bottom plate into another bit's inner node."""
     unit: float = 2.4
     fence: float = 0.25
     gap5: float = 0.3
+    reach: float = 0.1
     track_pitch: float = 0.7
     track_width: float = 0.3
     first_track: float = 1.0
 
     @property
-    def plate_edge(self):
-        return self.fence + self.gap5
-
-    @property
-    def mim_gap(self):
-        # TopMetal1 plates overhang their MIM by TV1_d - Mim_d, and keep TM1_b apart
-        return tech.snap(tech.rule("TM1_b") + 2 * self.overhang)
-
-    @property
     def overhang(self):
+        # the kit's cmim plate overhangs its MIM by TV1_d - Mim_d
         return tech.snap(tech.rule("TV1_d") - tech.rule("Mim_d"))
 
     @property
+    def mim_gap(self):
+        return tech.snap(tech.rule("TM1_b") + 2 * self.overhang)
+
+    @property
+    def plate_left(self):
+        """Left edge of the inner-node plate."""
+        return tech.snap(self.fence + self.gap5)
+
+    @property
+    def plate_bottom(self):
+        """Lower edge of the inner-node plate, so that CiB's plate keeps TM1_b/2 to the cell edge."""
+        return tech.snap(max(self.fence + self.gap5, tech.rule("TM1_b") / 2 + self.reach))
+
+    @property
     def mim_x(self):
-        return tech.snap(self.plate_edge + tech.rule("Mim_c"))
+        return tech.snap(self.plate_left + tech.rule("Mim_c"))
 
     @property
     def mim_b_y(self):
-        return self.mim_x
+        return tech.snap(self.plate_bottom + tech.rule("Mim_c"))
 
     @property
     def mim_a_y(self):
@@ -71,13 +83,13 @@ class PairGeometry:
 
     @property
     def b_plate(self):
-        """CiB's TopMetal1 plate, reaching over the island."""
-        return (self.mim_x - self.overhang, self.mim_b_y - self.overhang,
+        """CiB's TopMetal1 plate, reaching over the island and past the inner-node plate."""
+        return (tech.snap(self.plate_left - self.reach), tech.snap(self.plate_bottom - self.reach),
                 tech.snap(self.island_via[1] + tech.rule("TV1_d")), self.mim_b_y + self.unit + self.overhang)
 
     @property
     def width(self):
-        return tech.snap(self.b_plate[2] + tech.rule("TM1_b") - self.b_plate[0] + 0.07)
+        return tech.snap(self.b_plate[2] + tech.rule("TM1_b") - self.b_plate[0] + 0.03)
 
     @property
     def height(self):
@@ -161,7 +173,7 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
     if variant != "band":
         _mim(cell, g.mim_x, g.mim_a_y, g.unit)
     if variant == "active":
-        box(cell, "Metal5", g.plate_edge, g.plate_edge, g.plate_right, g.plate_top)
+        box(cell, "Metal5", g.plate_left, g.plate_bottom, g.plate_right, g.plate_top)
     else:
         box(cell, "Metal5", 0, 0, width, height)
 

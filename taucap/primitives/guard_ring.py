@@ -110,9 +110,12 @@ def guard_ring(layout, inner_width, inner_height, kind="ptap", wall_top="TopMeta
     # metal wall, each layer less its gaps
     metal_region = {}
     for metal in stack:
-        shapes = ring.dup()
+        cut = db.Region()
         for x1, y1, x2, y2 in gaps.get(metal, []):
-            shapes -= db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
+            cut.insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+        # Close gaps less than a micrometre apart, so no stub of wall is left without vias.
+        cut = cut.sized(um(0.5)).sized(-um(0.5))
+        shapes = ring - cut
         metal_region[metal] = shapes
         cell.shapes(layer_index(cell, metal)).insert(shapes)
     for lower, upper in zip(stack, stack[1:]):

@@ -1,0 +1,380 @@
+"""Hand sizing of the sampler, from the kit's model files."""
+import math
+import re
+
+from . import tech
+
+KIT = tech.KIT
+NMOS_HV_CARD = "sg13g2_hv_nmos_psp"
+CAP_CORNERS = ("cap_typ", "cap_bcs", "cap_wcs")
+
+# physical constants
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+EPS0 = 8.8541878128e-12
+# Silicon permittivity as PSP 103 takes it, so that gamma is the card's own.
+EPS_SI = 11.8 * EPS0
+KELVIN = 273.15
+
+# converter
+BITS = 10
+VREF = 3.0
+UNIT_SIDE = 2.4e-6
+HOT = 125.0
+VDD_SS_HOT = 3.0
+VGS_FRACTION = 0.94
+TAU_LIMIT = 1e-9
+DROOP_LSB = 0.25
+HOLD_TIME = 1.1e-6
+
+# Fixed top-plate parasitic: comparator input, top plate switch with its dummy and the
+# shielded TOP route. We take 0.14 pF, about 3 % of Ctot, until extraction gives the real figure.
+TOP_PARASITIC = 0.14e-12
+
+# input switch S10
+SLICE_LENGTH = 0.45e-6
+# We take 8 um, about 40 % above the square-law width for 1 ns, because the card's
+# field-dependent mobility and series resistance raise Ron by about a third at ss_hot.
+SLICE_WIDTH = 8.0e-6
+# Zero-bias threshold of a 0.45 um slice at ss and 125 C, from an ngspice operating point of
+# the kit's card (0.658 V). The card's long-channel VFB alone would give about 0.33 V.
+VT0_SS_HOT = 0.66
+
+
+# kit files
+
+def _read(relative, kit):
+    path = tech.kit_path(relative, kit)
+    try:
+        return path, path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise tech.KitError(f"cannot read {path}: {error}") from None
+
+
+def _section(text, name, path):
+    found = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\b", text, re.I | re.M | re.S)
+    if not found:
+        raise tech.KitError(f"section {name} not found in {path}")
+    return found.group(1)
+
+
+def _params(text):
+    return {name.lower(): value.strip("'\" ")
+            for name, value in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", text, re.I | re.M)}
+
+
+def _product(expression, names, path, what):
+    """Value of a product of numbers and parameter names, as the kit writes its scalings."""
+    value = 1.0
+    for factor in expression.strip("'\" ").split("*"):
+        factor = factor.strip()
+        try:
+            value *= float(factor)
+            continue
+        except ValueError:
+            pass
+        if factor.lower() not in names:
+            raise tech.KitError(f"cannot read {what} from {path}: '{expression}'")
+        value *= _product(names[factor.lower()], {}, path, what)
+    return value
+
+
+def cap_area_coefficient(corner="cap_typ", kit=KIT):
+    """MIM capacitance per um2 at a cap corner, in F."""
+    path, text = _read(tech.CAP_CORNER_FILE, kit)
+    params = _params(_section(text, corner, path))
+    if "cap_carea" not in params:
+        raise tech.KitError(f"cap_carea not found in section {corner} of {path}")
+    return _product(params["cap_carea"], {}, path, f"cap_carea ({corner})")
+
+
+def cap_perimeter_coefficient(kit=KIT):
+    """MIM fringe capacitance per um of edge, in F."""
+    path, text = _read(tech.CAP_MODEL_FILE, kit)
+    found = re.search(r"^\.model\s+cmim_core\s.*?\bCJSW\s*=\s*([^\s)]+)", text, re.I | re.M)
+    if not found:
+        raise tech.KitError(f"CJSW of cmim_core not found in {path}")
+    return _product(found.group(1), {}, path, "CJSW of cmim_core")
+
+
+def cap_mismatch_coefficient(kit=KIT):
+    """Relative sigma of a 1 um2 MIM capacitor."""
+    path, text = _read(tech.CAP_MISMATCH_FILE, kit)
+    found = re.search(rf"^\.subckt\s+{tech.CAP_MIM}\b(.*?)^\.ends", text, re.I | re.M | re.S)
+    body = found.group(1) if found else ""
+    spread = re.search(r"agauss\(\s*([^,\s]+)\s*,\s*([^,\s]+)\s*,", body)
+    area = re.search(r"/\s*sqrt\(\s*l\s*\*\s*w\s*\*\s*([^\s)]+)\s*\)", body)
+    try:
+        nominal, sigma = float(spread.group(1)), float(spread.group(2))
+        per_um2 = float(area.group(1)) * 1e-12
+    except (AttributeError, ValueError):
+        raise tech.KitError(f"agauss mismatch of {tech.CAP_MIM} not found in {path}") from None
+    return sigma / nominal * math.sqrt(per_um2)
+
+
+def corner_factors(corner="mos_ss", kit=KIT):
+    """Scaling parameters of one MOS corner section."""
+    path, text = _read(tech.MOS_HV_CORNER_FILE, kit)
+    return _params(_section(text, corner, path))
+
+
+def nmos_card(corner="mos_ss", kit=KIT):
+    """Parameters of the hv nmos PSP card that the hand sizing uses, with the corner's factors."""
+    path, text = _read(tech.MOS_HV_PARM_FILE, kit)
+    found = re.search(rf"^\.model\s+{NMOS_HV_CARD}\s.*?\n((?:\+.*\n?)*)", text, re.I | re.M)
+    if not found:
+        raise tech.KitError(f"model {NMOS_HV_CARD} not found in {path}")
+    fields = {name.lower(): value for name, value in
+              re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", found.group(1))}
+    factors = corner_factors(corner, kit)
+    card = {}
+    for name in ("toxo", "epsroxo", "nsubo", "uo", "stbeto", "dphibo", "tr"):
+        if name not in fields:
+            raise tech.KitError(f"{name} of {NMOS_HV_CARD} not found in {path}")
+        card[name] = _product(fields[name], factors, path, f"{name} of {NMOS_HV_CARD}")
+    return card
+
+
+# capacitor array
+
+def unit_capacitance(corner="cap_typ", side=UNIT_SIDE, kit=KIT):
+    side_um = side * 1e6
+    return (cap_area_coefficient(corner, kit) * side_um ** 2
+            + cap_perimeter_coefficient(kit) * 4 * side_um)
+
+
+def unit_mismatch(side=UNIT_SIDE, kit=KIT):
+    return cap_mismatch_coefficient(kit) / (side * 1e6)
+
+
+def array_capacitance(corner="cap_typ", kit=KIT):
+    """Ctot, two halves of 2**BITS units each in series."""
+    return 2 ** BITS * unit_capacitance(corner, kit=kit) / 2
+
+
+def lsb(vref=VREF):
+    return vref / 2 ** BITS
+
+
+def carry_dnl_sigma(kit=KIT):
+    """Sigma of the major-carry step in LSB, 2**(BITS-1) unit pairs against one fewer."""
+    pairs = 2 ** BITS - 1
+    return math.sqrt(pairs) * unit_mismatch(kit=kit) / math.sqrt(2)
+
+
+# noise and droop
+
+def sampled_noise(weight, top_parasitic, temperature=HOT):
+    """Input-referred noise of the charge frozen on TOP, in V."""
+    if weight <= 0 or top_parasitic < 0:
+        raise ValueError(f"weight {weight} and parasitic {top_parasitic} must be positive")
+    return math.sqrt(BOLTZMANN * (temperature + KELVIN) * (weight + top_parasitic)) / weight
+
+
+def array_noise(corner="cap_typ", kit=KIT):
+    return sampled_noise(array_capacitance(corner, kit), TOP_PARASITIC, HOT)
+
+
+def droop_current(kit=KIT):
+    return DROOP_LSB * lsb() * array_capacitance(kit=kit) / HOLD_TIME
+
+
+def snr_target(bits=BITS - 1):
+    return 6.02 * bits + 1.76
+
+
+# inner-node parasitics
+
+def pair_weight(capacitance, parasitic):
+    """Charge moved to a held TOP per volt on B, for a pair of two equal capacitors with
+    a fixed parasitic on the inner node."""
+    if capacitance <= 0 or parasitic < 0:
+        raise ValueError(f"capacitance {capacitance} and parasitic {parasitic} must be positive")
+    return capacitance / (2 + parasitic / capacitance)
+
+
+def transition_levels(weights, vref=1.0):
+    """Transition levels of the junction-split search, codes 1 to 2**n - 1.
+
+    weights[0] is the termination pair and weights[n] the MSB. The MSB test drives the
+    bit below to VREF with the MSB plate floating, and every later test uses the whole array.
+    """
+    bits = len(weights) - 1
+    half = 2 ** (bits - 1)
+    total = sum(weights)
+    levels = []
+    for code in range(1, 2 ** bits):
+        if code == half:
+            levels.append(vref * weights[bits - 1] / sum(weights[:bits]))
+        else:
+            on = sum(weights[bit + 1] for bit in range(bits) if code >> bit & 1)
+            levels.append(vref * on / total)
+    return levels
+
+
+def carry_dnl(weights):
+    """DNL in LSB of the two codes beside the major carry, endpoint LSB."""
+    levels = transition_levels(weights)
+    if any(upper <= lower for lower, upper in zip(levels, levels[1:])):
+        raise ValueError("transition levels out of order, a code is missing")
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    half = (len(levels) + 1) // 2
+    below = (levels[half - 1] - levels[half - 2]) / step - 1
+    above = (levels[half] - levels[half - 1]) / step - 1
+    return below, above
+
+
+def inner_node_dnl(parasitic=1e-15, corner="cap_typ", kit=KIT):
+    """DNL at codes 511 and 512 for a fixed parasitic on every inner node.
+
+    Every pair loses about Cp/4. The MSB test sets code 512 from the bits below the MSB alone,
+    so their lost weight moves it up by about 2 Cp/u, while the plain levels on either side
+    move by about 0.9 Cp/u. The figure grows at cap bcs, where Cp is a larger part of the unit.
+    """
+    unit = unit_capacitance(corner, kit=kit)
+    halves = [1] + [2 ** bit for bit in range(BITS)]
+    return carry_dnl([pair_weight(count * unit, parasitic) for count in halves])
+
+
+# input switch
+
+def oxide_capacitance(corner="mos_ss", kit=KIT):
+    card = nmos_card(corner, kit)
+    return card["epsroxo"] * EPS0 / card["toxo"]
+
+
+def body_factor(corner="mos_ss", kit=KIT):
+    """gamma = sqrt(2 q eps_si NSUB) / Cox, in V**0.5."""
+    card = nmos_card(corner, kit)
+    return math.sqrt(2 * CHARGE * EPS_SI * card["nsubo"]) / oxide_capacitance(corner, kit)
+
+
+def surface_potential(temperature=HOT, corner="mos_ss", kit=KIT):
+    """phib at threshold, as PSP 103 computes it from NSUB and DPHIB."""
+    card = nmos_card(corner, kit)
+    kelvin = temperature + KELVIN
+    thermal = BOLTZMANN * kelvin / CHARGE
+    gap = 1.179 - 9.025e-5 * kelvin - 3.05e-7 * kelvin ** 2
+    density = ((1.045 + 4.5e-4 * kelvin) * (0.523 + 1.4e-3 * kelvin - 1.48e-6 * kelvin ** 2)
+               * kelvin ** 2 / 9.0e4)
+    return (gap + card["dphibo"]
+            + 2 * thermal * math.log(card["nsubo"] * density ** -0.75 * 4.0e-26))
+
+
+def threshold_rise(source=VREF, temperature=HOT, corner="mos_ss", kit=KIT):
+    """Body-effect rise of Vt at a source voltage above the grounded bulk."""
+    phib = surface_potential(temperature, corner, kit)
+    return body_factor(corner, kit) * (math.sqrt(phib + source) - math.sqrt(phib))
+
+
+def mobility(temperature=HOT, corner="mos_ss", kit=KIT):
+    card = nmos_card(corner, kit)
+    return card["uo"] * ((card["tr"] + KELVIN) / (temperature + KELVIN)) ** card["stbeto"]
+
+
+def gate_drive():
+    return VGS_FRACTION * VDD_SS_HOT
+
+
+def slice_resistance(width, vin=VREF, vgs=None, vt0=VT0_SS_HOT, kit=KIT):
+    """Square-law triode Ron of a slice at ss_hot with its bulk on VSS."""
+    vgs = gate_drive() if vgs is None else vgs
+    overdrive = vgs - vt0 - threshold_rise(vin, kit=kit)
+    if overdrive <= 0:
+        raise ValueError(f"slice is off at VIN = {vin} V: Vgs {vgs:.3f} V, overdrive {overdrive:.3f} V")
+    gain = mobility(kit=kit) * oxide_capacitance(kit=kit) * width / SLICE_LENGTH
+    return 1 / (gain * overdrive)
+
+
+def resistance_change(kit=KIT):
+    """k: relative rise of Ron from VIN = 0 to VREF at constant Vgs."""
+    return slice_resistance(SLICE_WIDTH, VREF, kit=kit) / slice_resistance(SLICE_WIDTH, 0.0, kit=kit) - 1
+
+
+def msb_capacitance(kit=KIT):
+    """Capacitance that S10 charges in track, the C10 pair at cap wcs with TOP held."""
+    return 2 ** (BITS - 1) * unit_capacitance("cap_wcs", kit=kit) / 2
+
+
+def input_tau(width=SLICE_WIDTH, kit=KIT):
+    return slice_resistance(width, kit=kit) * msb_capacitance(kit)
+
+
+def slice_width_for(tau=TAU_LIMIT, kit=KIT):
+    return input_tau(1.0, kit) / tau
+
+
+def meets_tau(width, kit=KIT):
+    return input_tau(width, kit) <= TAU_LIMIT
+
+
+# table
+
+def rows(kit=KIT):
+    unit = {corner: unit_capacitance(corner, kit=kit) for corner in CAP_CORNERS}
+    total = {corner: array_capacitance(corner, kit) for corner in CAP_CORNERS}
+    carry = {corner: inner_node_dnl(1e-15, corner, kit) for corner in CAP_CORNERS}
+    area = cap_area_coefficient(kit=kit) * 1e15
+    fringe = cap_perimeter_coefficient(kit) * 1e18
+    side = UNIT_SIDE * 1e6
+    hot = f"ss, VDD {VDD_SS_HOT} V, {HOT:.0f} C"
+
+    table = [
+        ("Unit capacitor, typ", unit["cap_typ"] * 1e15, "fF",
+         f"MIM {side} x {side} um: {area:.2f} fF/um2 x {side ** 2:.2f} um2 + {fringe:.0f} aF/um x {4 * side:.1f} um"),
+        ("Unit capacitor, bcs", unit["cap_bcs"] * 1e15, "fF", "cap_bcs area coefficient, same fringe"),
+        ("Unit capacitor, wcs", unit["cap_wcs"] * 1e15, "fF", "cap_wcs area coefficient, same fringe"),
+        ("Unit mismatch", unit_mismatch(kit=kit) * 100, "%",
+         f"agauss {cap_mismatch_coefficient(kit) * 100:.0f} % / sqrt({side ** 2:.2f} um2)"),
+        ("Ctot, typ", total["cap_typ"] * 1e12, "pF", f"{2 ** BITS} units a half, two halves in series"),
+        ("Ctot, bcs", total["cap_bcs"] * 1e12, "pF", "as typ, cap_bcs unit"),
+        ("Ctot, wcs", total["cap_wcs"] * 1e12, "pF", "as typ, cap_wcs unit"),
+        ("LSB", lsb() * 1e3, "mV", f"VREF / {2 ** BITS}, VREF = {VREF} V"),
+        ("Major-carry DNL sigma", carry_dnl_sigma(kit), "LSB",
+         f"sqrt({2 ** (BITS - 1)} + {2 ** (BITS - 1) - 1}) unit pairs x unit mismatch / sqrt(2)"),
+        ("Top-plate parasitic Cpt", TOP_PARASITIC * 1e12, "pF", "chosen, about 3 % of Ctot"),
+        ("Sampled noise", array_noise(kit=kit) * 1e6, "uV",
+         f"sqrt(kT (Ctot + Cpt)) / Ctot at {HOT:.0f} C, Ctot typ, input-referred"),
+        ("Unit pair weight, 1 fF on Ni", pair_weight(unit["cap_typ"], 1e-15) * 1e15, "fF",
+         f"Cu / (2 + Cp/Cu), against {unit['cap_typ'] / 2 * 1e15:.3f} fF without Cp"),
+        ("DNL code 511 per fF on every Ni", carry["cap_typ"][0], "LSB",
+         f"junction-split levels, typ; {carry['cap_wcs'][0]:.3f} at wcs to {carry['cap_bcs'][0]:.3f} at bcs"),
+        ("DNL code 512 per fF on every Ni", carry["cap_typ"][1], "LSB",
+         f"junction-split levels, typ; {carry['cap_wcs'][1]:.3f} at wcs to {carry['cap_bcs'][1]:.3f} at bcs"),
+        ("Cox, ss", oxide_capacitance(kit=kit) * 1e3, "fF/um2", "epsroxo eps0 / toxo, toxo with the ss factor"),
+        ("Body factor gamma, tt", body_factor("mos_tt", kit), "V^0.5", "sqrt(2 q eps_si nsubo) / Cox"),
+        ("Body factor gamma, ss", body_factor(kit=kit), "V^0.5", "as tt, ss toxo"),
+        ("phib at ss_hot", surface_potential(kit=kit), "V", "PSP 103 phib from nsubo and dphibo"),
+        ("Vt rise over 0 to VREF", threshold_rise(kit=kit), "V", "gamma (sqrt(phib + VREF) - sqrt(phib)), ss_hot"),
+        ("Vt0 at ss_hot", VT0_SS_HOT, "V", "ngspice operating point of the card, L 0.45 um"),
+        ("Slice Vgs", gate_drive(), "V", f"{VGS_FRACTION} VDD, {hot}"),
+        ("Mobility at ss_hot", mobility(kit=kit) * 1e4, "cm2/Vs", "uo (Tr / T)^stbeto"),
+        ("Ron change k", resistance_change(kit), "", "Ron(VREF) / Ron(0) - 1 at constant Vgs, square law"),
+        ("MSB effective capacitance", msb_capacitance(kit) * 1e12, "pF", "C10 pair, 256 units, cap_wcs"),
+        ("S10 Ron at VIN = VREF", slice_resistance(SLICE_WIDTH, kit=kit), "ohm",
+         f"W {SLICE_WIDTH * 1e6:.1f} um, L {SLICE_LENGTH * 1e6:.2f} um, {hot}"),
+        ("S10 tau", input_tau(kit=kit) * 1e9, "ns", "Ron x MSB effective capacitance"),
+        ("S10 width for 1 ns", slice_width_for(kit=kit) * 1e6, "um", f"L {SLICE_LENGTH * 1e6:.2f} um, square law"),
+        ("Droop budget", droop_current(kit) * 1e9, "nA",
+         f"{DROOP_LSB} LSB x Ctot typ / {HOLD_TIME * 1e6:.1f} us"),
+        ("SNR target", snr_target(), "dB", f"6.02 x {BITS - 1} + 1.76"),
+    ]
+    return table
+
+
+def format_table(table):
+    cells = [(name, f"{value:.4g}", unit, how) for name, value, unit, how in table]
+    header = ("Quantity", "Value", "Unit", "How")
+    widths = [max(len(row[column]) for row in cells + [header]) for column in range(3)]
+    lines = []
+    for row in [header] + cells:
+        lines.append(f"{row[0]:<{widths[0]}}  {row[1]:>{widths[1]}}  {row[2]:<{widths[2]}}  {row[3]}".rstrip())
+    return "\n".join(lines)
+
+
+def main():
+    print(format_table(rows()))
+
+
+if __name__ == "__main__":
+    main()

@@ -37,7 +37,8 @@ SLICE_LENGTH = 0.45e-6
 # field-dependent mobility and series resistance raise Ron by about a third at ss_hot.
 SLICE_WIDTH = 8.0e-6
 # Zero-bias threshold of a 0.45 um slice at ss and 125 C, from an ngspice operating point of
-# the kit's card (0.658 V). The card's long-channel VFB alone would give about 0.33 V.
+# the kit's card (0.658 V). The card's long-channel terms alone give only about 0.33 V,
+# because VFB rises steeply at short L.
 VT0_SS_HOT = 0.66
 
 
@@ -63,19 +64,18 @@ def _params(text):
             for name, value in re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", text, re.I | re.M)}
 
 
-def _product(expression, names, path, what):
-    """Value of a product of numbers and parameter names, as the kit writes its scalings."""
+def _product(expression, path, what, names=None):
+    """Value of a product of numbers and named factors, as the kit writes its scalings."""
     value = 1.0
     for factor in expression.strip("'\" ").split("*"):
         factor = factor.strip()
+        if names and factor.lower() in names:
+            value *= names[factor.lower()]
+            continue
         try:
             value *= float(factor)
-            continue
         except ValueError:
-            pass
-        if factor.lower() not in names:
-            raise tech.KitError(f"cannot read {what} from {path}: '{expression}'")
-        value *= _product(names[factor.lower()], {}, path, what)
+            raise tech.KitError(f"cannot read {what} from {path}: '{expression}'") from None
     return value
 
 
@@ -85,7 +85,7 @@ def cap_area_coefficient(corner="cap_typ", kit=KIT):
     params = _params(_section(text, corner, path))
     if "cap_carea" not in params:
         raise tech.KitError(f"cap_carea not found in section {corner} of {path}")
-    return _product(params["cap_carea"], {}, path, f"cap_carea ({corner})")
+    return _product(params["cap_carea"], path, f"cap_carea ({corner})")
 
 
 def cap_perimeter_coefficient(kit=KIT):
@@ -94,7 +94,7 @@ def cap_perimeter_coefficient(kit=KIT):
     found = re.search(r"^\.model\s+cmim_core\s.*?\bCJSW\s*=\s*([^\s)]+)", text, re.I | re.M)
     if not found:
         raise tech.KitError(f"CJSW of cmim_core not found in {path}")
-    return _product(found.group(1), {}, path, "CJSW of cmim_core")
+    return _product(found.group(1), path, "CJSW of cmim_core")
 
 
 def cap_mismatch_coefficient(kit=KIT):
@@ -113,9 +113,9 @@ def cap_mismatch_coefficient(kit=KIT):
 
 
 def corner_factors(corner="mos_ss", kit=KIT):
-    """Scaling parameters of one MOS corner section."""
+    """Scaling parameters of one MOS corner section, as text, and the file they came from."""
     path, text = _read(tech.MOS_HV_CORNER_FILE, kit)
-    return _params(_section(text, corner, path))
+    return path, _params(_section(text, corner, path))
 
 
 def nmos_card(corner="mos_ss", kit=KIT):
@@ -126,12 +126,18 @@ def nmos_card(corner="mos_ss", kit=KIT):
         raise tech.KitError(f"model {NMOS_HV_CARD} not found in {path}")
     fields = {name.lower(): value for name, value in
               re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", found.group(1))}
-    factors = corner_factors(corner, kit)
+    corner_path, factors = corner_factors(corner, kit)
+
     card = {}
     for name in ("toxo", "epsroxo", "nsubo", "uo", "stbeto", "dphibo", "tr"):
         if name not in fields:
             raise tech.KitError(f"{name} of {NMOS_HV_CARD} not found in {path}")
-        card[name] = _product(fields[name], factors, path, f"{name} of {NMOS_HV_CARD}")
+        scaling = {}
+        for factor in re.findall(r"[A-Za-z_]\w*", fields[name]):
+            if factor.lower() in factors:
+                scaling[factor.lower()] = _product(factors[factor.lower()], corner_path,
+                                                   f"{factor} ({corner})")
+        card[name] = _product(fields[name], path, f"{name} of {NMOS_HV_CARD}", scaling)
     return card
 
 
@@ -227,9 +233,11 @@ def carry_dnl(weights):
 def inner_node_dnl(parasitic=1e-15, corner="cap_typ", kit=KIT):
     """DNL at codes 511 and 512 for a fixed parasitic on every inner node.
 
-    Every pair loses about Cp/4. The MSB test sets code 512 from the bits below the MSB alone,
-    so their lost weight moves it up by about 2 Cp/u, while the plain levels on either side
-    move by about 0.9 Cp/u. The figure grows at cap bcs, where Cp is a larger part of the unit.
+    Every pair loses about Cp/4, u being the unit pair. The MSB test weighs the bits below the
+    MSB against each other, and their lost weight lifts the level into code 512 by about 2 Cp/u,
+    while the plain levels on either side move outward by about 0.9 Cp/u. Code 511 widens by
+    about 2.9 Cp/u and code 512 narrows by about 1.1 Cp/u. Both grow at cap bcs, where a fixed
+    Cp is a larger part of the unit, and shrink at cap wcs.
     """
     unit = unit_capacitance(corner, kit=kit)
     halves = [1] + [2 ** bit for bit in range(BITS)]

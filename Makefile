@@ -1,0 +1,34 @@
+# taucap sampler: layouts, schematics, tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+CELLS := tc_mos_n tc_mos_p tc_ring tc_capunit tc_ccarray
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
+
+.PHONY: all test signoff sizing netlists clean
+
+all: $(GDS) $(NETLISTS)
+
+$(GDS) &: $(SOURCES)
+	$(PYTHON) -m taucap.build --out build/gds
+
+$(NETLISTS) &: $(SOURCES)
+	$(PYTHON) -m taucap.netlists --out build/netlist
+
+# rewrite the committed schematics from their generator
+netlists:
+	$(PYTHON) -m taucap.netlists --out netlist
+
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	$(SIGNOFF) run signoff/primitives.toml
+
+sizing:
+	$(PYTHON) -m taucap.sizing
+
+clean:
+	rm -rf build

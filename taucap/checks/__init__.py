@@ -1,0 +1,1 @@
+"""Own layout checks for what the sign-off command does not judge."""

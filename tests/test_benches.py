@@ -1,0 +1,79 @@
+"""The capacitor benches against hand calculations on stand-in netlists of ideal capacitors."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_bench(tmp_path, bench, standin, params=""):
+    """Run a bench deck on a stand-in netlist with ngspice, return the printed figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    stand = (CASES / standin).read_text() if standin else ""
+    deck = tmp_path / bench
+    deck.write_text(f"{title}\n.param vdd=3.3\n{stand}\n{params}\n{body}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def weight(c_a, c_b, c_p):
+    return c_a * c_b / (c_a + c_b + c_p)
+
+
+def test_capunit_counts_only_top_to_inner(tmp_path):
+    _, figures = run_bench(tmp_path, "capunit.sp", "capunit_standin.spice")
+    assert figures["c_ff"] == pytest.approx(9.0 + 0.5, rel=1e-4)
+
+
+def test_ccarray_nominal_is_exact(tmp_path):
+    _, figures = run_bench(tmp_path, "ccarray.sp", "ccarray_standin.spice")
+    assert figures["unit_weight_ff"] == pytest.approx(weight(10, 10, 1), rel=1e-4)
+    assert figures["ratio_error_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("scale1, scale3", [(1.01, 1.0), (1.0, 0.97), (1.01, 0.97), (0.97, 1.01)])
+def test_ccarray_picks_the_worst_group(tmp_path, scale1, scale3):
+    _, figures = run_bench(tmp_path, "ccarray.sp", "ccarray_standin.spice", f".param scale1={scale1} scale3={scale3}")
+    sizes = [1, 1, 2, 4, 8]
+    nominal = weight(10, 10, 1)
+    weights = [size * nominal for size in sizes]
+    weights[1] += weight(10, 10 * scale1, 1) - nominal
+    weights[3] += weight(10, 10 * scale3, 1) - nominal
+    unit = sum(weights) / sum(sizes)
+    errors = [(w / size / unit - 1) * 100 for w, size in zip(weights, sizes)]
+    assert figures["ratio_error_pct"] == pytest.approx(max(abs(e) for e in errors), rel=2e-3)
+    for index, error in enumerate(errors):
+        assert figures[f"error{index}"] == pytest.approx(error, abs=2e-4)
+
+
+def test_ccarray_hand_number(tmp_path):
+    # Group 1's only pair with CiB 1 % high weighs 101/21.1 = 4.78673 fF against
+    # 100/21 = 4.76190 fF. The mean unit is (16 x 4.76190 + 0.02483)/16 = 4.76346 fF,
+    # so group 1 is 4.78673/4.76346 - 1 = 0.4886 % off.
+    _, figures = run_bench(tmp_path, "ccarray.sp", "ccarray_standin.spice", ".param scale1=1.01 scale3=1")
+    assert figures["ratio_error_pct"] == pytest.approx(0.4886, abs=0.001)
+    assert figures["weight1"] == pytest.approx(4.78673, rel=1e-4)
+
+
+@pytest.mark.parametrize("bench", ["capunit.sp", "ccarray.sp"])
+def test_missing_netlist_gives_no_figure(tmp_path, bench):
+    result, figures = run_bench(tmp_path, bench, None)
+    assert "c_ff" not in figures and "ratio_error_pct" not in figures
+
+
+def test_garbled_netlist_gives_no_figure(tmp_path):
+    text = (CASES / "ccarray_standin.spice").read_text().replace(".ends tc_ccarray", "")
+    _, figures = run_bench(tmp_path, "ccarray.sp", None, text)
+    assert "ratio_error_pct" not in figures

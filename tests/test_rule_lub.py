@@ -1,0 +1,81 @@
+"""LU.b check on small drawn cases: just inside and just past the limit, and bad inputs."""
+import klayout.db as db
+import pytest
+
+from taucap import tech
+from taucap.checks import rule_lub
+from taucap.primitives.draw import box
+from taucap.primitives.guard_ring import tap
+
+
+def layout_with(nplus_boxes, tie_box=(0, 0, 1, 1), pmos_box=None):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("case")
+    tap(cell, "ptap", *tie_box)
+    for x1, y1, x2, y2 in nplus_boxes:
+        box(cell, "Activ", x1, y1, x2, y2)
+    if pmos_box:
+        box(cell, "Activ", *pmos_box)
+        box(cell, "pSD", *pmos_box)
+        x1, y1, x2, y2 = pmos_box
+        box(cell, "NWell", x1 - 1, y1 - 1, x2 + 1, y2 + 1)
+    return layout
+
+
+def write(tmp_path, layout, name="case.gds"):
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("distance, passes", [(19.95, True), (20.05, False)])
+def test_limit_edge(tmp_path, distance, passes):
+    # the tie's Activ ends at x = 1.0, and the N+ box's far edge lies `distance` beyond it
+    layout = layout_with([(1.0 + distance - 0.5, 0, 1.0 + distance, 0.5)])
+    ok, line = rule_lub.check_file(write(tmp_path, layout))
+    assert ok is passes, line
+
+
+def test_measured_from_tie_activ_not_its_psd(tmp_path):
+    # 20.02 um from the tie's Activ but only 19.99 um from its pSD, which reaches x = 1.03
+    layout = layout_with([(20.52, 0, 21.02, 0.5)])
+    ok, _ = rule_lub.check_file(write(tmp_path, layout))
+    assert not ok
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_far_device_found_in_either_order(tmp_path, order):
+    near, far = (3, 0, 4, 1), (30, 0, 31, 1)
+    boxes = [near, far] if order == 0 else [far, near]
+    ok, line = rule_lub.check_file(write(tmp_path, layout_with(boxes)))
+    assert not ok and "1 pieces" in line
+
+
+def test_pmos_in_nwell_is_not_nplus(tmp_path):
+    ok, line = rule_lub.check_file(write(tmp_path, layout_with([], pmos_box=(40, 0, 41, 1))))
+    assert ok, line
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(rule_lub.CheckError):
+        rule_lub.check_file(tmp_path / "absent.gds")
+    assert rule_lub.main([str(tmp_path / "absent.gds")]) == 1
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage that is no GDS stream")
+    with pytest.raises(rule_lub.CheckError):
+        rule_lub.check_file(path)
+
+
+def test_two_top_cells_fail(tmp_path):
+    layout = layout_with([(3, 0, 4, 1)])
+    layout.create_cell("stray")
+    with pytest.raises(rule_lub.CheckError):
+        rule_lub.check_file(write(tmp_path, layout))
+
+
+def test_built_cells_pass(built_gds):
+    assert rule_lub.main([str(path) for path in built_gds]) == 0

@@ -2,7 +2,19 @@
 import argparse
 from pathlib import Path
 
+import gdstk
+
 from taucap import cells
+
+
+def read_back(path, name):
+    """Read a written stream with a second reader; returns its width and height in um."""
+    library = gdstk.read_gds(str(path))
+    tops = library.top_level()
+    if [cell.name for cell in tops] != [name]:
+        raise RuntimeError(f"{path}: top cells {[cell.name for cell in tops]}, expected [{name}]")
+    (x1, y1), (x2, y2) = tops[0].bounding_box()
+    return x2 - x1, y2 - y1
 
 
 def build(names, folder):
@@ -12,8 +24,10 @@ def build(names, folder):
         top = cells.CELLS[name](layout)
         if top.name != name:
             raise RuntimeError(f"cell function for {name} returned {top.name}")
-        layout.write(str(folder / f"{name}.gds"))
-        print(f"wrote {folder / name}.gds")
+        path = folder / f"{name}.gds"
+        layout.write(str(path))
+        width, height = read_back(path, name)
+        print(f"wrote {path}, {width:.2f} x {height:.2f} um")
 
 
 def main():

@@ -1,0 +1,48 @@
+# taucap sampler
+
+The sampling front end of a 10-bit, 500 kS/s SAR converter for a neural implant,
+on IHP SG13G2 with the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim).
+A bootstrapped input switch drives a cascoded binary-weighted capacitor DAC that
+uses MSB-only junction-split switching. The project is a Python library of layout
+primitives, written with klayout.db and gdstk, and the block `tc_frontend` that the
+library lays out whole. This release carries the primitives and their test cells:
+the unit pair cell, a common-centroid test array, the guard ring and our own
+thick-oxide transistors. `tc_frontend` is not built yet.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+ngspice, Magic, Netgen, KLayout and Python 3.11. The project also needs the
+sign-off command `signoff`, which judges the layouts, schematics and benches. Only
+a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+every failing item is on `signoff/pending`.
+
+```
+python3 -m pip install -e ".[test]"
+make            # every layout into build/gds and every schematic into build/netlist
+make signoff    # signoff run signoff/primitives.toml
+make test       # the tests
+make sizing     # the hand sizing table
+```
+
+`.ci/run` does all of this on a clean clone and prints `signoff/pending`. Every
+package named in `pyproject.toml` is served by PyPI at the pinned version, so no
+nearer package stands in for one.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `taucap/tech.py` | SG13G2 layers, rules and device names, read from the kit |
+| `taucap/sizing.py` | hand sizing of the front end |
+| `taucap/primitives/` | `mos`, `cap_unit`, `cap_array`, `guard_ring`, and drawing helpers |
+| `taucap/cells.py` | the signed-off test cells |
+| `taucap/netlists.py` | writes the schematics in `netlist/` |
+| `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
+| `benches/` | ngspice decks with the kit's `.spiceinit` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest; `cases/` our inputs, `faults/` the planted bugs |
+| `doc/` | design notes, the review table and the CI budget |
+
+The schematics in `netlist/` are generated: after a change to the generator, run
+`make netlists` and commit the result, since a test compares the two.

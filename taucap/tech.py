@@ -50,7 +50,11 @@ def kit_path(relative, kit=KIT):
 @lru_cache(maxsize=None)
 def layers(kit=KIT):
     """Map 'Name.purpose' to (layer, datatype), from the kit's KLayout layer properties."""
-    text = kit_path(LAYER_FILE, kit).read_text()
+    path = kit_path(LAYER_FILE, kit)
+    try:
+        text = path.read_text()
+    except (UnicodeDecodeError, OSError) as error:
+        raise KitError(f"cannot read the layer table {path}: {error}") from None
     found = {}
     for name, layer, datatype in re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+)/(\d+)@?\d*</source>", text):
         found.setdefault(name, (int(layer), int(datatype)))
@@ -72,8 +76,10 @@ def rules(kit=KIT):
     path = kit_path(RULE_FILE, kit)
     try:
         table = json.loads(path.read_text())["drc_rules"]
-    except (ValueError, KeyError) as error:
+    except (ValueError, KeyError, TypeError, OSError) as error:
         raise KitError(f"cannot read the rule table {path}: {error}") from None
+    if not isinstance(table, dict):
+        raise KitError(f"cannot read the rule table {path}: drc_rules is not a table")
     return {name: float(value) for name, value in table.items() if isinstance(value, (int, float))}
 
 

@@ -16,7 +16,7 @@ STRAP = 0.30
 
 
 def column_width():
-    return CONTACT + 2 * DIFF_END
+    return tech.snap(CONTACT + 2 * DIFF_END)
 
 
 def mos(layout, kind="nmos", w=1.0, l=0.45, fingers=1, name=None):

@@ -1,0 +1,204 @@
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from taucap import cells, tech
+from taucap.primitives.cap_array import block_shape, cap_array, placement
+from taucap.primitives.cap_unit import GEOMETRY, cap_unit
+from taucap.primitives.draw import um
+from taucap.primitives.guard_ring import guard_ring
+from taucap.primitives.mos import mos
+
+
+def flat(cell, name):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+
+
+def closed_loop(region):
+    return region.count() == 1 and next(iter(region.each())).holes() == 1
+
+
+def rejected(build, **arguments):
+    layout = cells.new_layout()
+    with pytest.raises(ValueError):
+        build(layout, **arguments)
+    return layout.cells() == 0
+
+
+# argument checks
+
+@pytest.mark.parametrize("arguments", [
+    dict(kind="cmos"),
+    dict(kind="nmos", l=0.445),
+    dict(kind="pmos", l=0.395),
+    dict(w=0.295),
+    dict(fingers=0),
+    dict(fingers=1.5),
+    dict(l=0.4512),
+])
+def test_mos_rejects(arguments):
+    assert rejected(mos, **arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(kind="nmos", l=0.45),
+    dict(kind="pmos", l=0.40),
+    dict(w=0.30),
+])
+def test_mos_accepts_minimum(arguments):
+    layout = cells.new_layout()
+    mos(layout, **arguments)
+    assert layout.cells() == 1
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(kind="nwell"),
+    dict(wall_top="GatPoly"),
+    dict(inner_width=0.0),
+    dict(inner_height=0.0),
+    dict(gaps={"Metal1": [(0, 0, 1, 1)]}),
+])
+def test_guard_ring_rejects(arguments):
+    arguments = {"inner_width": 8.0, "inner_height": 6.0, **arguments}
+    assert rejected(guard_ring, **arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(variant="spare"),
+    dict(tracks=0),
+    dict(tracks=6),
+    dict(tracks=3, track=3),
+])
+def test_cap_unit_rejects(arguments):
+    assert rejected(cap_unit, **arguments)
+
+
+@pytest.mark.parametrize("groups", [(1, 1, 1, 1, 1, 1), (1, 0, 2), ()])
+def test_cap_array_rejects(groups):
+    assert rejected(cap_array, groups=groups)
+
+
+# repeatable output
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_build_is_repeatable(name, tmp_path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    streams = []
+    for copy in range(2):
+        layout = cells.new_layout()
+        cells.CELLS[name](layout)
+        path = tmp_path / f"{name}_{copy}.gds"
+        layout.write(str(path), options)
+        streams.append(path.read_bytes())
+    assert streams[0] == streams[1]
+
+
+# common-centroid placement
+
+def _check_centred(groups):
+    rows, columns, grid = placement(groups)
+    assert sorted(grid) == [(r, c) for r in range(rows) for c in range(columns)]
+    assert Counter(grid.values()) == Counter({index: n for index, n in enumerate(groups)})
+
+    # twice the centroid, in cell units, to stay on integers
+    for index, n in enumerate(groups):
+        if n % 2 == 0:
+            cells_of_group = [position for position, owner in grid.items() if owner == index]
+            assert sum(2 * r for r, _ in cells_of_group) == n * (rows - 1)
+            assert sum(2 * c for _, c in cells_of_group) == n * (columns - 1)
+
+    singles = [position for position, owner in grid.items() if groups[owner] == 1]
+    assert len(singles) == 2
+    (r1, c1), (r2, c2) = singles
+    assert (r1 + r2, c1 + c2) == (rows - 1, columns - 1)
+
+
+def test_placement_binary_groups():
+    _check_centred((1, 1, 2, 4, 8))
+
+
+def test_placement_reversed_groups():
+    _check_centred((8, 4, 2, 1, 1))
+
+
+@pytest.mark.parametrize("count", [1, 3, 16, 17])
+def test_block_shape(count):
+    rows, columns = block_shape(count)
+    assert rows % 2 == 0
+    assert rows * columns >= count
+
+
+# pair cell
+
+@pytest.fixture(scope="module")
+def pairs():
+    layout = cells.new_layout()
+    built = {variant: cap_unit(layout, variant, tracks=5, track=0) for variant in ("active", "dummy", "band")}
+    return layout, built
+
+
+def test_pair_size(pairs):
+    _, built = pairs
+    for cell in built.values():
+        assert cell.bbox() == db.Box(0, 0, um(GEOMETRY.width), um(GEOMETRY.height))
+
+
+def test_inner_node_stays_inside(pairs):
+    _, built = pairs
+    cell = built["active"]
+    inner = flat(cell, "Metal5").interacting(flat(cell, "MIM"))
+    assert inner.count() == 1
+
+    edge = db.Region(cell.bbox()) - db.Region(cell.bbox().enlarged(-1, -1))
+    assert (inner & edge).is_empty()
+
+
+def test_bottom_plate_reach(pairs):
+    _, built = pairs
+    cell = built["active"]
+    mims = sorted(flat(cell, "MIM").each(), key=lambda polygon: polygon.bbox().bottom)
+    lower = db.Region(mims[0])
+    plate = flat(cell, "Metal5").interacting(lower).bbox()
+    bottom_plate = flat(cell, "TopMetal1").interacting(lower)
+    assert bottom_plate.count() == 1
+
+    reach = um(GEOMETRY.reach)
+    assert reach > 0
+    assert bottom_plate.bbox().left == plate.left - reach
+    assert bottom_plate.bbox().bottom == plate.bottom - reach
+
+
+def test_tie_and_reset_gate(pairs):
+    _, built = pairs
+    for variant, cell in built.items():
+        assert not (flat(cell, "Activ") & flat(cell, "pSD")).is_empty()
+        gates = flat(cell, "GatPoly") & flat(cell, "Activ")
+        assert gates.count() == (1 if variant == "active" else 0)
+
+
+# guard ring
+
+def test_tc_ring_closed():
+    layout = cells.new_layout()
+    top = cells.tc_ring(layout)
+    loops = [polygon for polygon in flat(top, "Activ").each() if polygon.holes()]
+    assert len(loops) == 1 and loops[0].holes() == 1
+    assert closed_loop(flat(top, "TopMetal1"))
+
+
+def test_ring_gap_on_metal3():
+    layout = cells.new_layout()
+    gap = (-3.0, 2.0, 0.0, 3.0)
+    ring = guard_ring(layout, 8.0, 6.0, gaps={"Metal3": [gap]})
+    opening = db.Region(db.Box(*(um(value) for value in gap)))
+
+    assert (flat(ring, "Metal3") & opening).is_empty()
+    assert not closed_loop(flat(ring, "Metal3"))
+    for via in ("Via2", "Via3"):
+        assert (flat(ring, via) & opening).is_empty()
+    for name in ("Activ", "Metal1", "Metal2", "Metal4", "TopMetal1"):
+        assert closed_loop(flat(ring, name)), name

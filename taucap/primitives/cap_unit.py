@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from taucap import tech
-from taucap.primitives.draw import box, cut_array, terminal, terminals, um
+from taucap.primitives.draw import box, cut_array, terminal, terminals, um, via_stack
 from taucap.primitives.guard_ring import tap
 from taucap.primitives.mos import mos
 
@@ -123,11 +123,7 @@ GEOMETRY = PairGeometry()
 
 def _pad_stack(cell, x, y, bottom, top, size=0.4):
     half = size / 2
-    stack = tech.METALS[tech.METALS.index(bottom):tech.METALS.index(top) + 1]
-    for metal in stack:
-        box(cell, metal, x - half, y - half, x + half, y + half)
-    for lower, upper in zip(stack, stack[1:]):
-        cut_array(cell, tech.VIAS[upper], x - half, y - half, x + half, y + half, enclosure=0.05)
+    via_stack(cell, x - half, y - half, x + half, y + half, bottom, top)
 
 
 def _mim(cell, x, y, unit):

@@ -103,16 +103,10 @@ def cut_array(cell, via, x1, y1, x2, y2, enclosure=None):
     return nx * ny
 
 
-def via_stack(cell, x1, y1, x2, y2, bottom, top, skip=()):
-    """Metal on every layer from bottom to top over a box, with the vias between.
-
-    Layers named in skip get no metal and no via to or from them, so a stack can
-    leave a gap for a route that crosses it."""
+def via_stack(cell, x1, y1, x2, y2, bottom, top):
+    """Metal on every layer from bottom to top over a box, with the vias between."""
     stack = tech.METALS[tech.METALS.index(bottom):tech.METALS.index(top) + 1]
     for metal in stack:
-        if metal not in skip:
-            box(cell, metal, x1, y1, x2, y2)
-    for lower, upper in zip(stack, stack[1:]):
-        if lower in skip or upper in skip:
-            continue
+        box(cell, metal, x1, y1, x2, y2)
+    for upper in stack[1:]:
         cut_array(cell, tech.VIAS[upper], x1, y1, x2, y2)

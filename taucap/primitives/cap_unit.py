@@ -10,7 +10,7 @@ from taucap.primitives.mos import mos
 
 VARIANTS = ("active", "dummy", "band")
 
-RESET_W = 0.5
+RESET_W = 0.3
 RESET_L = 0.45
 
 
@@ -113,9 +113,9 @@ class PairGeometry:
     # inner-node reset corner, above the tracks
     shield_y: tuple = (4.3, 4.6)
     reset_origin: tuple = (1.5, 5.8)
-    tie_box: tuple = (0.35, 5.8, 0.85, 6.3)
+    tie_box: tuple = (0.35, 5.7, 0.85, 6.2)
     vrst_rail: tuple = (5.30, 5.60)
-    reset_rail: tuple = (6.48, 6.78)
+    reset_rail: tuple = (6.28, 6.58)
 
 
 GEOMETRY = PairGeometry()
@@ -124,6 +124,19 @@ GEOMETRY = PairGeometry()
 def _pad_stack(cell, x, y, bottom, top, size=0.4):
     half = size / 2
     via_stack(cell, x - half, y - half, x + half, y + half, bottom, top)
+
+
+def _flat_stack(cell, x, y, top):
+    """Stack from Metal1 at (x, y) up to top; returns where it rises above Metal2.
+
+    The Metal2 landing lies flat between the row's two Metal2 rails, so Via2 sits
+    beside Via1 and the rest of the stack rises from there."""
+    rise = x + 0.45
+    box(cell, "Metal2", x - 0.15, y - 0.1, rise + 0.15, y + 0.1)
+    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(cell, "Via2", rise - 0.095, y - 0.095, rise + 0.095, y + 0.095)
+    _pad_stack(cell, rise, y, "Metal3", top)
+    return rise
 
 
 def _mim(cell, x, y, unit):
@@ -221,7 +234,7 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
     # substrate tie, tied up to the plane
     tx1, ty1, tx2, ty2 = g.tie_box
     tap(cell, "ptap", tx1, ty1, tx2, ty2)
-    _pad_stack(cell, (tx1 + tx2) / 2, (ty1 + ty2) / 2, "Metal1", "Metal4")
+    _flat_stack(cell, (tx1 + tx2) / 2, (ty1 + ty2) / 2, "Metal4")
 
     # reset rails run through every cell of an active row
     if variant != "dummy":
@@ -236,7 +249,7 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Point(um(ox), um(oy)))))
         drain = terminals(device)["D"][1].center()
         drain_x, drain_y = ox + drain.x * tech.DBU, oy + drain.y * tech.DBU
-        _pad_stack(cell, drain_x, drain_y, "Metal1", "Metal5")
+        drain_x = _flat_stack(cell, drain_x, drain_y, "Metal5")
         holes.insert(db.Box(um(drain_x - 0.45), um(drain_y - 0.45), um(drain_x + 0.45), um(drain_y + 0.45)))
         pins = terminals(device)
         for pin in ("S", "G"):

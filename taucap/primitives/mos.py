@@ -1,4 +1,6 @@
 """Thick-oxide nmos and pmos with straight fingers, drawn without the kit's PCells."""
+import math
+
 import klayout.db as db
 
 from taucap import tech
@@ -45,12 +47,14 @@ def mos(layout, kind="nmos", w=1.0, l=0.45, fingers=1, name=None):
     columns = [tech.snap(i * pitch) for i in range(fingers + 1)]
     width = columns[-1] + column_width()
 
-    # diffusion and contacts
+    # diffusion and contacts; a short drain strip widens to keep the Metal1 area
     box(cell, "Activ", 0, 0, width, w)
-    for x in columns:
+    drain_strip = max(M1_STRIP, math.ceil(tech.rule("M1_d") / w / 0.01 - 1e-9) * 0.01)
+    for index, x in enumerate(columns):
         cut_array(cell, "Cont", x, 0, x + column_width(), w, enclosure=DIFF_END)
         centre = x + column_width() / 2
-        box(cell, "Metal1", centre - M1_STRIP / 2, 0, centre + M1_STRIP / 2, w)
+        strip = drain_strip if index % 2 else M1_STRIP
+        box(cell, "Metal1", centre - strip / 2, 0, centre + strip / 2, w)
 
     # gates and gate bar
     top = w + ENDCAP
@@ -79,7 +83,7 @@ def mos(layout, kind="nmos", w=1.0, l=0.45, fingers=1, name=None):
     drains = columns[1::2]
     if len(drains) == 1:
         centre = drains[0] + column_width() / 2
-        terminal(cell, "Metal1", "D", centre - M1_STRIP / 2, 0, centre + M1_STRIP / 2, w)
+        terminal(cell, "Metal1", "D", centre - drain_strip / 2, 0, centre + drain_strip / 2, w)
     else:
         y = w / 2
         for x in drains:

@@ -5,7 +5,8 @@ The capacitor DAC is a grid of unit pair cells. Each pair cell holds two MIM
 units of 2.4 um x 2.4 um on one Metal5 plate, which is the inner node ``Ni`` of
 its bit. The TopMetal1 plate of the upper unit (CiA) is ``TOP`` and the plate of
 the lower unit (CiB) is the bit's bottom plate ``Bi``. The cell also holds its
-own reset nmos from ``Ni`` to ``VRST``, gated by ``RESET``, and a substrate tie,
+own minimum reset nmos (W 0.3 um, L 0.45 um) from ``Ni`` to ``VRST``, gated by
+``RESET``, and a substrate tie,
 so no inner-node shape leaves the cell and every parasitic of an inner node
 scales with the bit weight (design review, finding O3).
 
@@ -87,7 +88,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/primitives.toml`` (signoff
-1.6c) on commit 97f99b8 in a clean clone on 2026-12-24, on the netlists that
+1.6c) on commit f03388c in a clean clone on 2026-12-24, on the netlists that
 Magic extracted. ``c_ff`` is the capacitance from ``TOP`` to the inner node of
 the unit in ``tc_capunit``, measured in AC with the inner node held by the bench.
 The group weights are the charge that each group's bottom plate pushes into a
@@ -97,25 +98,26 @@ floating.
 =============================  ========  ========  ========  =============
 Figure                         tt        ss_hot    ff_cold   Limit
 =============================  ========  ========  ========  =============
-capunit.c_ff (fF)              9.509     10.376    8.643     7.9 to 10.6
+capunit.c_ff (fF)              9.509     10.377    8.643     7.9 to 10.6
 ccarray.ratio_error_pct (%)    0.036     0.033     0.041     at most 0.1
-ccarray.unit_weight_ff (fF)    4.201     4.613     3.793
+ccarray.unit_weight_ff (fF)    4.201     4.614     3.792
 =============================  ========  ========  ========  =============
 
 The kit's model gives the unit 8.64 fF of area and 0.384 fF of fringe, 9.024 fF
 at tt (``make sizing``). The extracted netlist adds 0.484 fF between ``TOP`` and
 the inner node outside the MIM, mostly the ``TOP`` stripe over the inner-node
 plate, which makes the 9.509 fF. At ss_hot the unit is 10.38 fF, 0.22 fF inside
-the row's 10.6 fF.
+the row's 10.6 fF. ``test_doc_unit_capacitance`` in ``tests/test_doc_figures.py``
+holds this table to the hand sizing.
 
 Group errors at tt, against the mean unit weight of the array:
 
 =====  =====  ============  =========
 Group  Pairs  Weight (fF)   Error (%)
 =====  =====  ============  =========
-B0     1      4.2027        +0.034
-B1     1      4.2028        +0.036
-B2     2      8.4030        +0.005
+B0     1      4.2027        +0.035
+B1     1      4.2027        +0.036
+B2     2      8.4029        +0.006
 B3     4      16.803        -0.010
 B4     8      33.608        -0.005
 =====  =====  ============  =========

@@ -36,9 +36,10 @@ SLICE_LENGTH = 0.45e-6
 # We take 8 um, about 40 % above the square-law width for 1 ns, because the card's
 # field-dependent mobility and series resistance raise Ron by about a third at ss_hot.
 SLICE_WIDTH = 8.0e-6
-# Zero-bias threshold of a 0.45 um slice at ss and 125 C, from an ngspice operating point of
-# the kit's card (0.658 V). The card's long-channel terms alone give only about 0.33 V,
-# because VFB rises steeply at short L.
+# Zero-bias threshold of a 0.45 um slice at ss and 125 C. benches/slice_vt.sp prints the
+# card's own vth, 0.651 V at Vds = 50 mV; we round it up, which raises k a little, the safe
+# side for THD. The card's long-channel terms alone give only about 0.33 V, because VFB
+# rises steeply at short L.
 VT0_SS_HOT = 0.66
 
 

@@ -1,10 +1,13 @@
 """The capacitor benches against hand calculations on stand-in netlists of ideal capacitors."""
+import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from taucap import sizing, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -77,3 +80,12 @@ def test_garbled_netlist_gives_no_figure(tmp_path):
     text = (CASES / "ccarray_standin.spice").read_text().replace(".ends tc_ccarray", "")
     _, figures = run_bench(tmp_path, "ccarray.sp", None, text)
     assert "ratio_error_pct" not in figures
+
+
+def test_slice_threshold_matches_sizing(tmp_path):
+    # the kit card's threshold that taucap.sizing rounds up to VT0_SS_HOT
+    result = subprocess.run(["ngspice", "-b", "slice_vt.sp"], cwd=ROOT / "benches", capture_output=True,
+                            text=True, timeout=120, env={**os.environ, "PDK": tech.KIT})
+    found = re.search(r"^vt0_ss_hot = ([-+0-9.eE]+)", result.stdout, re.M)
+    assert found, result.stdout[-2000:] + result.stderr[-2000:]
+    assert float(found.group(1)) == pytest.approx(sizing.VT0_SS_HOT, abs=0.015)

@@ -131,3 +131,9 @@ Open items
 The matched switch pair and its ``swpair`` bench come with the switches, so the
 row ``pair_match`` stays open on ``signoff/pending``. The isolated-well nmos of
 the plan is not drawn yet.
+
+The pair cell takes 61.8 um2 for 11.5 um2 of MIM, because the TopMetal1 plates
+must keep 1.64 um apart (TM1.b). 1024 pairs would then fill about 63,000 um2,
+more than the 50,000 um2 stretch row of the whole block and twice the plan's
+estimate of the array. The full array is the next step, and the cell's size is
+the first thing to look at there.

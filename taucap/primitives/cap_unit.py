@@ -172,7 +172,6 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
     g = geometry
     width, height = g.width, g.height
     cell = layout.create_cell(name or f"tc_pair_{variant}_t{track}of{tracks}")
-    tm1_a, tm1_b = tech.rule("TM1_a"), tech.rule("TM1_b")
     island_x = g.island
     island_y = g.island_y(tracks)
     via_x = g.island_via
@@ -245,7 +244,8 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
     # reset nmos and inner-node stack
     if variant == "active":
         ox, oy = g.reset_origin
-        device = mos(layout, "nmos", w=RESET_W, l=RESET_L, fingers=1, name="tc_pair_reset")
+        device = layout.cell("tc_pair_reset") or mos(layout, "nmos", w=RESET_W, l=RESET_L, fingers=1,
+                                                      name="tc_pair_reset")
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Point(um(ox), um(oy)))))
         drain = terminals(device)["D"][1].center()
         drain_x, drain_y = ox + drain.x * tech.DBU, oy + drain.y * tech.DBU

@@ -119,7 +119,7 @@ def cap_array(layout, groups=(1, 1, 2, 4, 8), name=None, inner_port=False):
     gap = 0.45
     rails = [(row_y(r, (y1 + y2) / 2)) for r in range(1, rows + 1) for y1, y2 in (g.vrst_rail, g.reset_rail)]
     track_rows = [(r, index, row_y(r, g.track_y(index))) for r in range(1, rows + 1) for index in range(tracks)]
-    wall = 1.64
+    wall = tech.rule("TM1_a")
     gaps = {
         "Metal2": [(-wall - 0.5, y - ring_bottom - gap, 0.5, y - ring_bottom + gap) for y in rails],
         "Metal3": [(ring_right - ring_left - 0.5, y - ring_bottom - gap, ring_right - ring_left + wall + 0.5,
@@ -173,7 +173,7 @@ def cap_array(layout, groups=(1, 1, 2, 4, 8), name=None, inner_port=False):
     port(cell, "TopMetal2", "TOP", top_end, centre - 1.0, top_end + 2.0, centre + 1.0)
 
     if inner_port:
-        r, c, trans = first_active
+        _, _, trans = first_active
         x1, y1 = g.mim_x + 0.1, g.plate_bottom + 0.1
         shape = db.Box(um(x1), um(y1), um(x1 + 0.5), um(y1 + 0.5)).transformed(trans)
         port(cell, "Metal5", "N", *(v * tech.DBU for v in (shape.left, shape.bottom, shape.right, shape.top)))

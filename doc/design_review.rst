@@ -42,7 +42,8 @@ First review
      - ``test_inner_node_dnl_per_ff`` and ``test_pair_weight_two_capacitor_case``
        in ``tests/test_sizing.py``; ``test_inner_node_stays_inside`` in
        ``tests/test_primitives.py``; the ``ccarray`` bench on the extracted test
-       array (``array_ratio``, 0.036 % at tt). The ``layout_check`` rule is not
+       array (``array_ratio``, 0.036 % at tt in the run on commit f03388c that
+       ``doc/design.rst`` names). The ``layout_check`` rule is not
        written yet.
    * - O4
      - Driver gates at VDD = 3.6 V see about 3.85 V when a held plate dips.
@@ -102,8 +103,7 @@ First review
 
 The hand sizing moved two figures of the plan. The threshold rise at ss_hot comes
 out as 0.61 V and k as 0.39 from the card's substrate doping, against the plan's
-0.56 V and 0.36. An ngspice operating point of the card gives k = 0.31, so the
-hand value errs on the safe side for THD. The fixed inner-node capacitance moves
+0.56 V and 0.36 (``make sizing``). The fixed inner-node capacitance moves
 the level into code 511 by +0.63 LSB per fF and code 512 by -0.24 LSB per fF at
 typ (0.57 to 0.69 over the cap corners at code 511), against the plan's 0.44 to
 0.57. The plan's 0.44 matches a plain binary search, not the junction-split one.

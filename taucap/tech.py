@@ -122,9 +122,9 @@ def via_rules(via):
     return tuple(rule(name) if name in rules() else OWN_RULES[name] for name in table)
 
 
-# Rules that the primitives need and that the kit's table does not carry under these names.
-# Mn_c1 is the Metal2 to Metal5 end enclosure of a via, the same 0.05 um as V1_c1.
-OWN_RULES = {"M1_c1": 0.05, "Mn_c1": 0.05}
+# Endcap enclosure of a via by Metal2 to Metal5, which the kit's rule table lacks. The kit's
+# maximal deck checks it as M2.c1 to M5.c1 with 0.05 um.
+OWN_RULES = {"Mn_c1": 0.05}
 
 
 def metal_rules(metal):

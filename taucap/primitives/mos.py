@@ -49,7 +49,7 @@ def mos(layout, kind="nmos", w=1.0, l=0.45, fingers=1, name=None):
 
     # diffusion and contacts; a short drain strip widens to keep the Metal1 area
     box(cell, "Activ", 0, 0, width, w)
-    drain_strip = max(M1_STRIP, math.ceil(tech.rule("M1_d") / w / 0.01 - 1e-9) * 0.01)
+    drain_strip = max(M1_STRIP, tech.snap(math.ceil(tech.rule("M1_d") / w / 0.01 - 1e-9) * 0.01))
     for index, x in enumerate(columns):
         cut_array(cell, "Cont", x, 0, x + column_width(), w, enclosure=DIFF_END)
         centre = x + column_width() / 2

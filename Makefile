@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := tc_mos_n tc_mos_p tc_ring tc_capunit tc_ccarray
+CELLS := tc_mos_n tc_mos_p tc_ring tc_ring_ntap tc_capunit tc_ccarray
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)

@@ -81,8 +81,14 @@ of every metal up to a chosen layer, joined by vias. The array's wall reaches
 TopMetal1 (finding L3), and routes cross it only through gaps cut in one metal
 layer, which never cut the tap or its Metal1. ``mos`` draws sg13_hv_nmos and
 sg13_hv_pmos with straight fingers, sources strapped on Metal1 below the active
-area and drains on Metal2 above it. ``tc_mos_n``, ``tc_mos_p`` and ``tc_ring``
-carry them through DRC and LVS.
+area and drains on Metal2 above it. ``tc_mos_n``, ``tc_mos_p``, ``tc_ring`` and
+``tc_ring_ntap`` carry them through DRC and LVS.
+
+``tc_ring`` is the array's ring, a ptap ring on ``VSS`` with its wall up to
+TopMetal1, around one hv nmos. ``tc_ring_ntap`` is the ring that a pmos switch
+will sit in, an ntap ring in one NWell with the pmos, its wall up to Metal3 and
+the well brought out as ``VB``. In both the gate leaves through a gap in the
+Metal2 wall while the metal above stays closed over it.
 
 Results
 -------

@@ -41,16 +41,18 @@ def tc_mos_p(layout):
     return top
 
 
-def tc_ring(layout):
-    """The array's guard ring, wall up to TopMetal1, around one hv nmos."""
-    top = layout.create_cell("tc_ring")
+def _ringed_device(layout, name, kind, l, wall_top, net):
+    """A guard ring of the device's tap kind around one thick-oxide transistor."""
+    top = layout.create_cell(name)
     gate_y = 2.5 + 1.0 + 0.18 + 0.15
-    ring = guard_ring(layout, 8.0, 6.0, kind="ptap", wall_top="TopMetal1",
-                      gaps={"Metal2": [(-3, gate_y - 0.6, 0, gate_y + 0.6)]}, name="tc_ring_wall")
-    export(top, ring, _place(top, ring), {"VSS": "VSS"})
-    device = mos(layout, "nmos", w=1.0, l=0.45, fingers=1, name="tc_ring_device")
+    tap_kind = "ptap" if kind == "nmos" else "ntap"
+    ring = guard_ring(layout, 8.0, 6.0, kind=tap_kind, wall_top=wall_top, net=net,
+                      gaps={"Metal2": [(-3, gate_y - 0.6, 0, gate_y + 0.6)]}, name=f"{name}_wall")
+    export(top, ring, _place(top, ring), {net: net})
+    device = mos(layout, kind, w=1.0, l=l, fingers=1, name=f"{name}_device")
     trans = _place(top, device, 3.0, 2.5)
     export(top, device, trans, {"S": "S", "D": "D"})
+
     # the gate leaves the ring on Metal2 through the wall's gap
     box(top, "Metal2", -2.6, gate_y - 0.15, 3.8, gate_y + 0.15)
     cut_array(top, "Via1", 3.36, gate_y - 0.15, 3.75, gate_y + 0.15, enclosure=0.01)
@@ -58,10 +60,21 @@ def tc_ring(layout):
     return top
 
 
+def tc_ring(layout):
+    """The array's guard ring, wall up to TopMetal1, around one hv nmos."""
+    return _ringed_device(layout, "tc_ring", "nmos", 0.45, "TopMetal1", "VSS")
+
+
+def tc_ring_ntap(layout):
+    """An ntap ring in NWell, wall up to Metal3, around one hv pmos."""
+    return _ringed_device(layout, "tc_ring_ntap", "pmos", 0.40, "Metal3", "VB")
+
+
 CELLS = {
     "tc_mos_n": tc_mos_n,
     "tc_mos_p": tc_mos_p,
     "tc_ring": tc_ring,
+    "tc_ring_ntap": tc_ring_ntap,
 }
 
 

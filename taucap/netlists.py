@@ -42,6 +42,7 @@ def netlists():
         "tc_mos_n": _subckt("tc_mos_n", ["S", "D", "G", "VSS"], [f"XM1 D G S VSS {tech.NMOS_HV} w=2u l=0.45u ng=2"]),
         "tc_mos_p": _subckt("tc_mos_p", ["S", "D", "G", "VB"], [f"XM1 D G S VB {tech.PMOS_HV} w=2u l=0.4u ng=2"]),
         "tc_ring": _subckt("tc_ring", ["S", "D", "G", "VSS"], [f"XM1 D G S VSS {tech.NMOS_HV} w=1u l=0.45u ng=1"]),
+        "tc_ring_ntap": _subckt("tc_ring_ntap", ["S", "D", "G", "VB"], [f"XM1 D G S VB {tech.PMOS_HV} w=1u l=0.4u ng=1"]),
         "tc_capunit": pair_array("tc_capunit", (1,), inner_port=True),
         "tc_ccarray": pair_array("tc_ccarray", (1, 1, 2, 4, 8)),
     }

@@ -20,6 +20,10 @@ def closed_loop(region):
     return region.count() == 1 and next(iter(region.each())).holes() == 1
 
 
+def loops(region):
+    return [polygon for polygon in region.each() if polygon.holes()]
+
+
 def rejected(build, **arguments):
     layout = cells.new_layout()
     with pytest.raises(ValueError):
@@ -185,9 +189,31 @@ def test_tie_and_reset_gate(pairs):
 def test_tc_ring_closed():
     layout = cells.new_layout()
     top = cells.tc_ring(layout)
-    loops = [polygon for polygon in flat(top, "Activ").each() if polygon.holes()]
-    assert len(loops) == 1 and loops[0].holes() == 1
+    taps = loops(flat(top, "Activ"))
+    assert len(taps) == 1 and taps[0].holes() == 1
     assert closed_loop(flat(top, "TopMetal1"))
+
+
+def test_tc_ring_ntap_in_well():
+    layout = cells.new_layout()
+    top = cells.tc_ring_ntap(layout)
+    taps = loops(flat(top, "Activ"))
+    assert len(taps) == 1 and taps[0].holes() == 1
+    ring = db.Region(taps[0])
+
+    # one well under the ring and the pmos, no p+ implant on the ring
+    well = flat(top, "NWell")
+    assert well.count() == 1
+    assert (flat(top, "Activ") - well).is_empty()
+    assert (ring.sized(um(tech.rule("NW_e"))) - well).is_empty()
+    assert (ring & flat(top, "pSD")).is_empty()
+
+    # the wall stops at Metal3, and only Metal2 is cut for the gate
+    for name in ("Metal1", "Metal3"):
+        walls = loops(flat(top, name))
+        assert len(walls) == 1 and walls[0].holes() == 1, name
+    assert loops(flat(top, "Metal2")) == []
+    assert flat(top, "Metal4").is_empty()
 
 
 def test_ring_gap_on_metal3():

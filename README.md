@@ -5,9 +5,9 @@ on IHP SG13G2 with the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim)
 A bootstrapped input switch drives a cascoded binary-weighted capacitor DAC that
 uses MSB-only junction-split switching. The project is a Python library of layout
 primitives, written with klayout.db and gdstk, and the block `tc_frontend` that the
-library lays out whole. This release carries the primitives and their test cells:
-the unit pair cell, a common-centroid test array, the guard ring and our own
-thick-oxide transistors. `tc_frontend` is not built yet.
+library lays out whole. So far the repository holds the primitives and their test cells:
+the unit pair cell, a common-centroid test array, the guard ring in its ptap and
+ntap forms and our own thick-oxide transistors. `tc_frontend` is not built yet.
 
 ## Set-up
 

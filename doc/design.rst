@@ -94,8 +94,9 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/primitives.toml`` (signoff
-1.6c) on commit f03388c in a clean clone on 2026-12-24, on the netlists that
-Magic extracted. ``c_ff`` is the capacitance from ``TOP`` to the inner node of
+1.6c) on commit fa049e7 in a clean clone on 2026-12-24, on the netlists that
+Magic extracted. The first run on commit f03388c gave the same figures to every
+printed digit, since the pair cell and the arrays have not changed since then. ``c_ff`` is the capacitance from ``TOP`` to the inner node of
 the unit in ``tc_capunit``, measured in AC with the inner node held by the bench.
 The group weights are the charge that each group's bottom plate pushes into a
 held ``TOP`` when it steps from 0 to 3.0 V after a reset, with the inner nodes

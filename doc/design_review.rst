@@ -42,7 +42,7 @@ First review
      - ``test_inner_node_dnl_per_ff`` and ``test_pair_weight_two_capacitor_case``
        in ``tests/test_sizing.py``; ``test_inner_node_stays_inside`` in
        ``tests/test_primitives.py``; the ``ccarray`` bench on the extracted test
-       array (``array_ratio``, 0.036 % at tt in the run on commit f03388c that
+       array (``array_ratio``, 0.036 % at tt in the run on commit fa049e7 that
        ``doc/design.rst`` names). The ``layout_check`` rule is not
        written yet.
    * - O4

@@ -70,14 +70,6 @@ def tc_ring_ntap(layout):
     return _ringed_device(layout, "tc_ring_ntap", "pmos", 0.40, "Metal3", "VB")
 
 
-CELLS = {
-    "tc_mos_n": tc_mos_n,
-    "tc_mos_p": tc_mos_p,
-    "tc_ring": tc_ring,
-    "tc_ring_ntap": tc_ring_ntap,
-}
-
-
 def tc_capunit(layout):
     """One active pair cell among dummies, its inner node labelled for the bench."""
     return cap_array(layout, groups=(1,), name="tc_capunit", inner_port=True)
@@ -88,5 +80,11 @@ def tc_ccarray(layout):
     return cap_array(layout, groups=(1, 1, 2, 4, 8), name="tc_ccarray")
 
 
-CELLS["tc_capunit"] = tc_capunit
-CELLS["tc_ccarray"] = tc_ccarray
+CELLS = {
+    "tc_mos_n": tc_mos_n,
+    "tc_mos_p": tc_mos_p,
+    "tc_ring": tc_ring,
+    "tc_ring_ntap": tc_ring_ntap,
+    "tc_capunit": tc_capunit,
+    "tc_ccarray": tc_ccarray,
+}

@@ -5,7 +5,7 @@ The plan of the front end had one review before any cell was drawn, and a
 second set of cases came later from a reading of the plan and the specification.
 This table holds every finding, how it would fail, the fix, and the test or run
 that covers it. A finding whose part is not built yet names that part, and its
-item stays on ``signoff/pending`` (mostly under ``frontend:*``).
+item stays on ``signoff/pending``.
 
 First review
 ------------
@@ -43,8 +43,9 @@ First review
        in ``tests/test_sizing.py``; ``test_inner_node_stays_inside`` in
        ``tests/test_primitives.py``; the ``ccarray`` bench on the extracted test
        array (``array_ratio``, 0.036 % at tt in the run on commit fa049e7 that
-       ``doc/design.rst`` names). The ``layout_check`` rule is not
-       written yet.
+       ``doc/design.rst`` names); the inner-node rule of
+       ``taucap/checks/layout_check.py``, which ``make check`` runs on every
+       built cell.
    * - O4
      - Driver gates at VDD = 3.6 V see about 3.85 V when a held plate dips.
      - blocks stress
@@ -157,3 +158,91 @@ These cases were found by reading the plan. Each entry says how it held.
        extracted block, against the same limits, and a release is blocked when
        either fails.
      - Not built; stays under ``study:crossings`` on ``signoff/pending``.
+
+Review of the full array
+------------------------
+
+An extraction of a 32 x 32 build of the test array's routing showed the first
+three cases, and the review of that step added E4 and A1 to A3. The figures
+named here come from the run that ``doc/design.rst`` names under Results of the
+full array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Neighbouring Metal3 tracks coupled about 0.84 pF, and charge coupled into
+       the floating B10 moved the MSB threshold by about 61 LSB.
+     - blocks dnl
+     - B10 runs only over its own cells and in a channel lane with VSS on every
+       side, and the linearity bench measures a second weight set with B10
+       floating.
+     - The rows ``b10_coupling`` and ``msb_threshold`` of
+       ``signoff/frontend.toml`` at three corners; ``tests/test_weights.py``
+       works the two figures by hand on a stand-in with a known coupling.
+   * - E2
+     - The drop from CiB to its track grew with the row's track count, so a
+       cell's weight depended on its row by up to 1.5 %.
+     - blocks dnl
+     - One pair cell with one track for every active place.
+     - ``test_every_active_place_holds_one_pair_cell`` in
+       ``tests/test_dac.py``; the weights per pair of the linearity bench.
+   * - E3
+     - Each bottom-plate net carried 1.5 to 3 pF of track that does not scale
+       with its bit.
+     - costs thd, energy
+     - Runs join only their own cells and leave by the nearest side; the
+       outside lanes are one a bit.
+     - ``python3 -m taucap.analysis.net_caps`` on the extracted netlist, with
+       its table in ``doc/design.rst``. B2 and B5 are still above the 0.2 pF
+       aim; the thd bench comes with ``tc_frontend``.
+   * - Groups
+     - The test array's cell and placer take at most five groups, and the full
+       array needs eleven.
+     - blocks the array
+     - ``dac_pair`` carries one track whatever the bit, and ``dac_placement``
+       places B0 to B10.
+     - ``test_counts_are_binary`` in ``tests/test_dac.py``; LVS of ``tc_dac``.
+   * - E4
+     - The pair cell takes 61.8 um2 with 19 % MIM, and the array alone
+       outgrows the 50,000 um2 stretch row of the block.
+     - stretch only
+     - The smallest cell or same-bit tile that keeps every inner node's
+       surroundings identical.
+     - Not done: the cell is 64.3 um2 and ``tc_dac`` about 95,000 um2; the
+       mirrored 2 x 2 tile stays on ``signoff/pending`` as
+       ``study:pair_tile``.
+   * - A1
+     - ``msb_short`` gives DNL of -0.4995 LSB at codes 511 and 512, so it is
+       caught only when the array's own carry error is small.
+     - blocks a fault
+     - Keep the fault as specified and list it as a miss with its figure if it
+       is not caught; add ``c9_short``.
+     - The next issue (the junction-split loop on the extracted array), which
+       adds both faults. This issue keeps the carry error small through E1 and
+       A3.
+   * - A2
+     - The Monte Carlo and its fault overrun the 2-core budget with a 45 s
+       transient a sample.
+     - blocks CI
+     - Weights from one small-signal solve of a few seconds, and a transient
+       at three corners that agrees within 0.1 LSB.
+     - ``benches/linearity.sp`` (about 16 s a run with KLU), the times in
+       ``doc/ci_budget.rst``, and the agreement of the transient in
+       ``doc/design.rst``. The Monte Carlo's DNL and its fault come in the next
+       issue.
+   * - A3
+     - Whole-row placement gave C10 92 of the 124 cells beside the dummy ring
+       against a share of 62, and loaded the gradients onto it.
+     - costs dnl margin
+     - Placement by half-row runs from an annealing search, with the edge cells
+       and the second moments of every bit in proportion.
+     - ``test_spread_in_proportion`` in ``tests/test_dac.py`` (4 cells on the
+       edge, 10 cells on each moment); the DNL that it buys comes in the next
+       issue.

@@ -4,6 +4,7 @@ import klayout.db as db
 from taucap import tech
 from taucap.primitives.draw import box, cut_array, export, port
 from taucap.primitives.cap_array import cap_array
+from taucap.primitives.dac_array import dac_array
 from taucap.primitives.guard_ring import guard_ring, tap
 from taucap.primitives.mos import mos
 
@@ -80,6 +81,11 @@ def tc_ccarray(layout):
     return cap_array(layout, groups=(1, 1, 2, 4, 8), name="tc_ccarray")
 
 
+def tc_dac(layout):
+    """The full capacitor array of the front end, B0 to B10."""
+    return dac_array(layout, name="tc_dac")
+
+
 CELLS = {
     "tc_mos_n": tc_mos_n,
     "tc_mos_p": tc_mos_p,
@@ -87,4 +93,5 @@ CELLS = {
     "tc_ring_ntap": tc_ring_ntap,
     "tc_capunit": tc_capunit,
     "tc_ccarray": tc_ccarray,
+    "tc_dac": tc_dac,
 }

@@ -3,6 +3,7 @@ import math
 import re
 
 from . import tech
+from .extracted import RUN as EXTRACTED_RUN, TC_DAC_TOP_PARASITIC
 
 KIT = tech.KIT
 NMOS_HV_CARD = "sg13g2_hv_nmos_psp"
@@ -27,9 +28,10 @@ TAU_LIMIT = 1e-9
 DROOP_LSB = 0.25
 HOLD_TIME = 1.1e-6
 
-# Fixed top-plate parasitic: comparator input, top plate switch with its dummy and the
-# shielded TOP route. We take 0.14 pF, about 3 % of Ctot, until extraction gives the real figure.
-TOP_PARASITIC = 0.14e-12
+# Top-plate parasitic: what the extracted tc_dac adds to its weights, and 30 fF that we
+# keep for the top-plate switch with its dummy and the comparator input, not drawn yet.
+UNDRAWN_TOP_PARASITIC = 30e-15
+TOP_PARASITIC = TC_DAC_TOP_PARASITIC + UNDRAWN_TOP_PARASITIC
 
 # input switch S10
 SLICE_LENGTH = 0.45e-6
@@ -180,6 +182,12 @@ def sampled_noise(weight, top_parasitic, temperature=HOT):
 
 def array_noise(corner="cap_typ", kit=KIT):
     return sampled_noise(array_capacitance(corner, kit), TOP_PARASITIC, HOT)
+
+
+def attenuation(corner="cap_typ", kit=KIT):
+    """Share of a plate step that reaches TOP, Ctot / (Ctot + Cpt)."""
+    total = array_capacitance(corner, kit)
+    return total / (total + TOP_PARASITIC)
 
 
 def droop_current(kit=KIT):
@@ -341,7 +349,10 @@ def rows(kit=KIT):
         ("LSB", lsb() * 1e3, "mV", f"VREF / {2 ** BITS}, VREF = {VREF} V"),
         ("Major-carry DNL sigma", carry_dnl_sigma(kit), "LSB",
          f"sqrt({2 ** (BITS - 1)} + {2 ** (BITS - 1) - 1}) unit pairs x unit mismatch / sqrt(2)"),
-        ("Top-plate parasitic Cpt", TOP_PARASITIC * 1e12, "pF", "chosen, about 3 % of Ctot"),
+        ("Top-plate parasitic Cpt", TOP_PARASITIC * 1e12, "pF",
+         f"extracted tc_dac {TC_DAC_TOP_PARASITIC * 1e12:.3f} pF ({EXTRACTED_RUN}) + "
+         f"{UNDRAWN_TOP_PARASITIC * 1e15:.0f} fF not drawn yet"),
+        ("Attenuation g", attenuation(kit=kit), "", "Ctot / (Ctot + Cpt), Ctot typ"),
         ("Sampled noise", array_noise(kit=kit) * 1e6, "uV",
          f"sqrt(kT (Ctot + Cpt)) / Ctot at {HOT:.0f} C, Ctot typ, input-referred"),
         ("Unit pair weight, 1 fF on Ni", pair_weight(unit["cap_typ"], 1e-15) * 1e15, "fF",

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from taucap import sizing, tech
+from taucap import extracted, sizing, tech
 
 EPS0 = 8.8541878128e-12
 KT_HOT = 1.380649e-23 * 398.15
@@ -55,9 +55,17 @@ def test_noise_two_capacitor_case():
 
 
 def test_array_noise():
-    expected = math.sqrt(KT_HOT * (4.620288e-12 + 0.14e-12)) / 4.620288e-12
+    parasitic = extracted.TC_DAC_TOP_PARASITIC + 30e-15
+    assert sizing.TOP_PARASITIC == pytest.approx(parasitic)
+    expected = math.sqrt(KT_HOT * (4.620288e-12 + parasitic)) / 4.620288e-12
     assert sizing.array_noise() == pytest.approx(expected, rel=1e-3)
-    assert sizing.array_noise() == pytest.approx(35e-6, rel=0.01)
+
+
+def test_attenuation_two_capacitor_case():
+    # Ctot 4.620288 pF against Ctot + Cpt
+    expected = 4.620288e-12 / (4.620288e-12 + sizing.TOP_PARASITIC)
+    assert sizing.attenuation() == pytest.approx(expected, rel=1e-6)
+    assert 0 < sizing.attenuation() < 1
 
 
 def test_noise_limits():

@@ -7,6 +7,7 @@ from taucap import tech
 from taucap.primitives.cap_unit import GEOMETRY, cap_unit
 from taucap.primitives.draw import box, cut_array, port, um
 from taucap.primitives.guard_ring import guard_ring
+from taucap.primitives.shield_route import shield_route
 
 SPINE = 2.0
 MARGIN = 1.7
@@ -65,7 +66,8 @@ def cap_array(layout, groups=(1, 1, 2, 4, 8), name=None, inner_port=False):
     """Test array of pair cells: groups of the given counts, dummies around, in a guard ring.
 
     TOP runs on TopMetal1 bands over the CiA plates, joins a spine left of the
-    array and leaves on TopMetal2 over the ring. Each group's bottom plate leaves
+    array and leaves on TopMetal2 over the ring, shielded by VSS Metal5 under
+    the spine and by `shield_route` outside the ring. Each group's bottom plate leaves
     on its Metal3 tracks through gaps in the ring's Metal3 wall to a Metal4 bus,
     and the reset rails leave on Metal2 to Metal3 buses on the left. Ports: TOP,
     B0 to Bn, RESET, VRST and VSS (and N, the first active cell's inner node, when
@@ -130,6 +132,9 @@ def cap_array(layout, groups=(1, 1, 2, 4, 8), name=None, inner_port=False):
     cell.insert(db.CellInstArray(ring.cell_index(), db.Trans(db.Point(um(ring_left), um(ring_bottom)))))
     port(cell, "Metal1", "VSS", ring_left + 2.0, ring_bottom - wall + 0.3, ring_left + 3.0, ring_bottom - 0.3)
 
+    # VSS Metal5 under the TOP spine, joined to the ring's wall and the dummy column
+    box(cell, "Metal5", ring_left - 0.5, ring_bottom, 0, ring_top)
+
     # Metal4 plane joined to the ring's wall above and below the array
     for y1, y2 in ((ring_bottom, 0.0), ((rows + 2) * height, ring_top)):
         for x in (width, (columns + 1) * width):
@@ -169,7 +174,8 @@ def cap_array(layout, groups=(1, 1, 2, 4, 8), name=None, inner_port=False):
     via_x = (spine_left + spine_right) / 2
     box(cell, "TopVia2", via_x - 0.45, centre - 0.45, via_x + 0.45, centre + 0.45)
     top_end = bus_right - 3 * BUS_PITCH
-    box(cell, "TopMetal2", top_end, centre - 1.0, via_x + 1.0, centre + 1.0)
+    box(cell, "TopMetal2", ring_left - wall, centre - 1.0, via_x + 1.0, centre + 1.0)
+    shield_route(cell, "TopMetal2", top_end, centre, ring_left - wall, centre, 2.0)
     port(cell, "TopMetal2", "TOP", top_end, centre - 1.0, top_end + 2.0, centre + 1.0)
 
     if inner_port:

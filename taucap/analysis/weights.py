@@ -1,0 +1,84 @@
+"""Post script of the linearity bench: MSB threshold and B10 coupling from the two weight sets."""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BITS = 10
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NAMES = ([f"driven{k}" for k in range(BITS + 1)] + [f"floating{k}" for k in range(BITS)]
+         + ["c10_self", "w10_reverse", "top_total"])
+
+
+class WeightError(RuntimeError):
+    """The bench's log does not hold a whole, readable weight set."""
+
+
+def read_log(text):
+    """The bench's printed values {name: fF}; every name once, every value a finite number."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in NAMES:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise WeightError(f"{name}: {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise WeightError(f"{name}: {word!r} is not a finite number")
+        if name in values:
+            raise WeightError(f"{name} is printed twice")
+        values[name] = value
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise WeightError(f"the log lacks {', '.join(missing)}")
+    return values
+
+
+def figures(values):
+    """msb_threshold_error_lsb and b10_coupling_ff from the weights in fF.
+
+    With B10 floating, the MSB test sets B9 against the sum of B0 to B9, so its
+    threshold is VREF f9 / sum(f), and 1024 LSB span VREF. When B10 floats, a
+    plate j that couples c_j into B10 adds w10 c_j / C10 to its weight, where w10
+    is B10's weight and C10 everything that B10 sees with the plates and TOP
+    held. Summing the difference of the two sets over B0 to B9 therefore gives
+    the total coupling times w10 / C10."""
+    driven = [values[f"driven{k}"] for k in range(BITS + 1)]
+    floating = [values[f"floating{k}"] for k in range(BITS)]
+    for name in NAMES[:-3]:
+        if values[name] <= 0:
+            raise WeightError(f"{name} = {values[name]} fF: a weight must be positive")
+    if values["c10_self"] <= driven[BITS]:
+        raise WeightError(f"c10_self = {values['c10_self']} fF is not above B10's weight {driven[BITS]} fF")
+    threshold = floating[BITS - 1] / sum(floating)
+    coupling = values["c10_self"] / driven[BITS] * sum(f - d for f, d in zip(floating, driven))
+    return {"msb_threshold_error_lsb": 2 ** BITS * (threshold - 0.5), "b10_coupling_ff": coupling}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("weights: give the bench's log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    try:
+        if not path.is_file():
+            raise WeightError(f"{path}: no such log")
+        result = figures(read_log(path.read_text(errors="replace")))
+    except WeightError as error:
+        print(f"weights: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

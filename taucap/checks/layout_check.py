@@ -1,0 +1,405 @@
+"""Guard rings, TOP shields and inner nodes of built cells, checked with klayout.db."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from taucap import tech
+
+BELOW = dict(zip(tech.METALS[1:], tech.METALS))
+LABEL_PURPOSES = ("pin", "label", "text")
+CONDUCTORS = tech.METALS + list(tech.VIAS.values()) + ["MIM", "Vmim", "Cont", "GatPoly"]
+# problem places printed per part
+SHOWN = 5
+
+
+class CheckError(RuntimeError):
+    """The check could not judge its input."""
+
+
+def _um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def _point(point, dbu):
+    return f"({_um(point.x, dbu)}, {_um(point.y, dbu)})"
+
+
+def _box(box, dbu):
+    return f"({_um(box.left, dbu)}, {_um(box.bottom, dbu)}; {_um(box.right, dbu)}, {_um(box.top, dbu)})"
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: cannot be read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def layer_indices(layout, kit):
+    """Layout layer index of every layer the check reads, by name or (metal, purpose)."""
+    names = CONDUCTORS + ["Activ", "pSD", "NWell"]
+    indices = {name: layout.layer(*tech.layer(name, kit=kit)) for name in names}
+    for metal in tech.METALS:
+        for purpose in LABEL_PURPOSES:
+            indices[metal, purpose] = layout.layer(*tech.layer(metal, purpose, kit))
+    return indices
+
+
+def _flat(top, index):
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def _holes(polygon):
+    holes = db.Region()
+    for number in range(polygon.holes()):
+        holes.insert(db.Polygon(list(polygon.each_point_hole(number))))
+    return holes
+
+
+def _held(polygon, devices):
+    """Devices inside the holes of one polygon."""
+    holes = _holes(polygon)
+    return devices.interacting(holes) if not holes.is_empty() else db.Region()
+
+
+# guard rings
+
+def _gaps(open_loops, devices, dbu):
+    """Pieces that close open loops around devices, found by closing with growing steps.
+
+    Gaps wider than about 8 um are not looked for, and the caller then reports
+    the loop by its extent."""
+    step = 1
+    while step * dbu <= 6.0:
+        found = db.Region()
+        for polygon in open_loops.sized(step).sized(-step).each():
+            if not _held(polygon, devices).is_empty():
+                found += db.Region(polygon) - open_loops
+        if not found.is_empty():
+            return found.merged()
+        step *= 2
+    return db.Region()
+
+
+def judge_rings(layout, top, indices, required):
+    """Returns (ok, lines) for the guard rings of the flattened top cell."""
+    dbu = layout.dbu
+    activ, psd, nwell = (_flat(top, indices[name]) for name in ("Activ", "pSD", "NWell"))
+    gate_poly = _flat(top, indices["GatPoly"])
+    taps = ((activ & psd) - nwell) + ((activ & nwell) - psd) - gate_poly
+    # The loop is the tap under its Metal1, so a cut in either the diffusion or
+    # the metal opens it.
+    loops = (taps & _flat(top, indices["Metal1"])).merged()
+    # Gates and MIMs overlap in plan view, so they stay separate polygons.
+    devices = (activ & gate_poly) + _flat(top, indices["MIM"]).merged()
+    devices.merged_semantics = False
+
+    closed, holes, open_loops = 0, db.Region(), db.Region()
+    for polygon in loops.each():
+        inside = _held(polygon, devices) if polygon.holes() else db.Region()
+        if not inside.is_empty():
+            closed += 1
+            holes += _holes(polygon)
+            continue
+        # A loop without a closed hole that still reaches around a device is a ring left open.
+        if polygon.is_box():
+            continue
+        hull = db.Polygon(list(polygon.each_point_hull()))
+        pocket = db.Region(hull.bbox()) - db.Region(hull)
+        if not pocket.interacting(devices).is_empty():
+            open_loops.insert(hull)
+    held = devices.interacting(holes)
+
+    lines, ok = [], True
+    if not open_loops.is_empty():
+        ok = False
+        gaps = _gaps(open_loops, devices, dbu)
+        for piece in sorted(gaps.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))[:SHOWN]:
+            lines.append(f"ring open, gap {_box(piece.bbox(), dbu)} near {_point(piece.bbox().center(), dbu)}")
+        for polygon in list(open_loops.not_interacting(gaps).each())[:SHOWN]:
+            lines.append(f"ring open, tap loop {_box(polygon.bbox(), dbu)} has no closed hole around its devices")
+    if required:
+        outside = devices.not_interacting(holes)
+        if closed == 0:
+            ok = False
+            lines.append("no closed guard ring, but one is required")
+        if closed and not outside.is_empty():
+            ok = False
+            first = min(outside.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+            lines.append(f"{outside.count()} devices outside every guard ring, "
+                         f"first at {_point(first.bbox().center(), dbu)}")
+    lines.insert(0, f"rings: {closed} closed, holding {held.count()} of {devices.count()} devices"
+                    + (", a ring is required" if required else ""))
+    return ok, lines
+
+
+# nets
+
+def extract(layout, top, indices):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 2
+    # Keep subcells that connect to nothing above them, or their inner nets
+    # would go unchecked.
+    l2n.include_floating_subcircuits = True
+    layers = {name: l2n.make_layer(indices[name], name) for name in CONDUCTORS}
+    diffusion = l2n.make_layer(indices["Activ"], "Activ") - layers["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    layers["diffusion"] = diffusion
+
+    for region in layers.values():
+        l2n.connect(region)
+    for upper, via in tech.VIAS.items():
+        l2n.connect(layers[BELOW[upper]], layers[via])
+        l2n.connect(layers[via], layers[upper])
+    l2n.connect(layers["MIM"], layers["Vmim"])
+    l2n.connect(layers["Vmim"], layers["TopMetal1"])
+    for lower in ("Metal1", "GatPoly", "diffusion"):
+        l2n.connect(layers["Cont"], layers[lower])
+    for metal in tech.METALS:
+        for purpose in LABEL_PURPOSES:
+            l2n.connect(layers[metal], l2n.make_text_layer(indices[metal, purpose], f"{metal}_{purpose}"))
+    try:
+        l2n.extract_netlist()
+    except RuntimeError as error:
+        raise CheckError(f"{top.name}: net extraction failed: {error}") from None
+    return l2n, layers
+
+
+def loose_labels(layout, top, indices):
+    """Labels that touch no drawn shape of their metal, so name no net."""
+    found = []
+    for metal in tech.METALS:
+        drawn = None
+        for purpose in LABEL_PURPOSES:
+            texts = db.Texts(top.begin_shapes_rec(indices[metal, purpose]))
+            if texts.is_empty():
+                continue
+            drawn = drawn if drawn is not None else _flat(top, indices[metal])
+            for text in texts.not_interacting(drawn).each():
+                found.append(f"label {text.string} at {_point(text.position(), layout.dbu)} on {metal}.{purpose} "
+                             f"touches no {metal}")
+    return found
+
+
+def pair_cells(layout, top, indices):
+    """Cells that draw MIM themselves, and the bounding boxes of their instances in top coordinates."""
+    mim = indices["MIM"]
+    pairs = {cell.cell_index() for cell in layout.each_cell()
+             if cell.cell_index() != top.cell_index() and not cell.shapes(mim).is_empty()}
+    boxes = []
+    stack = [(top, db.ICplxTrans())]
+    while stack:
+        cell, trans = stack.pop()
+        for instance in cell.each_inst():
+            child = instance.cell
+            for placement in instance.cell_inst.each_cplx_trans():
+                full = trans * placement
+                if child.cell_index() in pairs:
+                    boxes.append(child.bbox().transformed(full))
+                else:
+                    stack.append((child, full))
+    return {layout.cell(index).name for index in pairs}, boxes
+
+
+class Nets:
+    """Complete nets of an extracted cell, seen from its top."""
+
+    def __init__(self, l2n, pair_names, dbu):
+        self.l2n = l2n
+        self.pair_names = pair_names
+        self.netlist = l2n.netlist()
+        self.to_dbu = db.CplxTrans(dbu).inverted()
+        self.from_dbu = db.CplxTrans(dbu)
+        self._labels = {}
+        self._inner = {}
+
+    def labels(self, circuit, net):
+        """Label strings on a net, including those on the parts of it inside subcells."""
+        key = (circuit.name, net.cluster_id)
+        if key not in self._labels:
+            found = {name for name in net.name.split(",") if name} if net.name else set()
+            for reference in net.each_subcircuit_pin():
+                child = reference.subcircuit().circuit_ref()
+                child_net = child.net_for_pin(reference.pin_id())
+                if child_net is not None:
+                    found |= self.labels(child, child_net)
+            self._labels[key] = frozenset(found)
+        return self._labels[key]
+
+    def inner_count(self, circuit):
+        """Unlabelled nets wholly inside one placement of a circuit, its subcircuits included."""
+        if circuit.name not in self._inner:
+            count = sum(1 for net in circuit.each_net() if net.pin_count() == 0 and not self.labels(circuit, net))
+            count += sum(self.inner_count(sub.circuit_ref()) for sub in circuit.each_subcircuit())
+            self._inner[circuit.name] = count
+        return self._inner[circuit.name]
+
+    def walk(self, top_name):
+        """Complete nets outside the pair cells as (circuit, net, trans), and the count of inner nets inside them."""
+        top = self.netlist.circuit_by_name(top_name)
+        if top is None:
+            raise CheckError(f"{top_name}: the extracted netlist has no circuit of the top cell")
+        found, inside = [], 0
+        stack = [(top, db.ICplxTrans(), True)]
+        while stack:
+            circuit, trans, is_top = stack.pop()
+            for net in circuit.each_net():
+                if is_top or net.pin_count() == 0:
+                    found.append((circuit, net, trans))
+            for sub in circuit.each_subcircuit():
+                child = sub.circuit_ref()
+                if child.name in self.pair_names:
+                    inside += self.inner_count(child)
+                else:
+                    stack.append((child, trans * (self.to_dbu * sub.trans * self.from_dbu), False))
+        return found, inside
+
+    def shapes(self, net, trans, layer):
+        return self.l2n.shapes_of_net(net, layer, True, trans)
+
+
+# TOP shields
+
+def judge_shields(nets, found, layers, pair_boxes, dbu):
+    top_nets = [(net, trans) for circuit, net, trans in found if "TOP" in nets.labels(circuit, net)]
+    if not top_nets:
+        return True, ["TOP: no TOP label"]
+    vss_nets = [(net, trans) for circuit, net, trans in found if "VSS" in nets.labels(circuit, net)]
+    pairs = db.Region()
+    for box in pair_boxes:
+        pairs.insert(box)
+    pairs.merge()
+
+    def net_region(members, metal):
+        region = db.Region()
+        for net, trans in members:
+            region += nets.shapes(net, trans, layers[metal])
+        return region.merged()
+
+    top_shapes = {metal: net_region(top_nets, metal) for metal in tech.METALS}
+    outside = {metal: top_shapes[metal] - pairs for metal in tech.METALS}
+    judged = sum(region.count() for region in outside.values())
+    if judged and not vss_nets:
+        return False, [f"TOP: no VSS label, so {judged} TOP shapes outside pair cells have no shield"]
+
+    pieces = []
+    for metal in tech.METALS:
+        if outside[metal].is_empty():
+            continue
+        below = BELOW.get(metal)
+        bare = outside[metal]
+        if below is not None:
+            # Where TOP steps up a layer, the VSS plane below must keep its own
+            # layer's space from TOP's end, so that one space is no gap.
+            space = round(tech.metal_rules(below)[1] / dbu)
+            bare = bare - net_region(vss_nets, below) - top_shapes[below].sized(space)
+        for piece in bare.each():
+            pieces.append((piece.area(), metal, below, piece.bbox()))
+    pieces.sort(key=lambda item: (-item[0], tech.METALS.index(item[1]), item[3].left, item[3].bottom))
+
+    lines = [f"TOP: {judged} shapes outside {len(pair_boxes)} pair cells, "
+             + (f"{len(pieces)} uncovered, largest first" if pieces else "all over VSS")]
+    for area, metal, below, box in pieces[:SHOWN]:
+        shield = f"no VSS on {below}" if below else "no metal below"
+        lines.append(f"TOP unshielded on {metal} at {_box(box, dbu)}, {area * dbu * dbu:.4f} um2, {shield}")
+    if pieces:
+        total = sum(area for area, *_ in pieces) * dbu * dbu
+        lines.append(f"TOP unshielded area {total:.4f} um2 in all")
+    return not pieces, lines
+
+
+# inner nodes
+
+def judge_inner(nets, found, inside, layers, pair_boxes, dbu):
+    stray, outside_count = [], 0
+    for circuit, net, trans in found:
+        if nets.labels(circuit, net):
+            continue
+        extent = db.Box()
+        for layer in layers.values():
+            extent += nets.shapes(net, trans, layer).bbox()
+        if extent.empty():
+            continue
+        outside_count += 1
+        if not any(box.contains(extent.p1) and box.contains(extent.p2) for box in pair_boxes):
+            stray.append((extent.left, extent.bottom, circuit.name, net.expanded_name(), extent))
+    stray.sort()
+    lines = [f"inner nets: {inside + outside_count - len(stray)} of {inside + outside_count} inside one pair cell"]
+    for _, _, circuit_name, net_name, extent in stray[:SHOWN]:
+        lines.append(f"inner net {net_name} of {circuit_name} leaves the pair cells, spans {_box(extent, dbu)}")
+    return not stray, lines
+
+
+def judge(layout, top, kit=tech.KIT, ring=False):
+    """Judge one top cell; returns (ok, lines), raises CheckError when it cannot."""
+    start = time.monotonic()
+    try:
+        indices = layer_indices(layout, kit)
+    except tech.KitError as error:
+        raise CheckError(f"{top.name}: {error}") from None
+    if all(top.begin_shapes_rec(indices[name]).at_end() for name in tech.METALS):
+        raise CheckError(f"{top.name} has no metal to check")
+
+    ring_ok, lines = judge_rings(layout, top, indices, ring)
+    loose = loose_labels(layout, top, indices)
+    lines += loose
+
+    l2n, layers = extract(layout, top, indices)
+    pair_names, pair_boxes = pair_cells(layout, top, indices)
+    nets = Nets(l2n, pair_names, layout.dbu)
+    found, inside = nets.walk(top.name)
+    shield_ok, shield_lines = judge_shields(nets, found, layers, pair_boxes, layout.dbu)
+    inner_ok, inner_lines = judge_inner(nets, found, inside, layers, pair_boxes, layout.dbu)
+    lines += shield_lines + inner_lines
+
+    ok = ring_ok and shield_ok and inner_ok and not loose
+    lines = [f"{top.name}: {line}" for line in lines]
+    lines.append(f"{'pass' if ok else 'fail'} {top.name}: pair cells {', '.join(sorted(pair_names)) or 'none'}, "
+                 f"{time.monotonic() - start:.1f} s")
+    return ok, lines
+
+
+def check_file(path, kit=tech.KIT, ring=False):
+    """Judge the top cell of one GDS file; returns (ok, lines), raises CheckError when it cannot."""
+    layout, top = read_layout(path)
+    return judge(layout, top, kit, ring)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("layouts", nargs="+", type=Path)
+    parser.add_argument("--kit", default=tech.KIT, help=f"process kit under $PDK_ROOT (default: {tech.KIT})")
+    parser.add_argument("--ring", action="append", default=[], metavar="CELL",
+                        help="top cell that must hold every device inside a closed guard ring (repeatable)")
+    args = parser.parse_args(argv)
+    failed = False
+    seen = set()
+    for path in args.layouts:
+        try:
+            layout, top = read_layout(path)
+            seen.add(top.name)
+            ok, lines = judge(layout, top, args.kit, top.name in args.ring)
+        except CheckError as error:
+            ok, lines = False, [f"error {error}"]
+        failed |= not ok
+        for line in lines:
+            print(f"layout_check {line}")
+    for name in sorted(set(args.ring) - seen):
+        failed = True
+        print(f"layout_check error --ring names {name}, which is the top cell of no given layout")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+"""The linearity bench and its post script against a stand-in array of ideal capacitors."""
+import pytest
+
+from taucap.analysis import weights
+from test_benches import run_bench
+
+# Hand case of the stand-in: unit u = 5 fF, so B9 weighs 1280 fF and B10 2560 fF.
+# B10 sees 2560 + 100 + 2 + 1 = 2663 fF with TOP and the plates held. With B10
+# floating and TOP stepped by 1 V, B10 moves 2560/2663 = 0.961322 V, so B9 weighs
+# 1280 + 2 x 0.961322 = 1281.922644 fF and B3 20.961322 fF. The sum of B0 to B9 is
+# 2560 + 3 x 0.961322 = 2562.883966 fF, and the MSB threshold is
+# 1281.922644/2562.883966 = 0.5001875 of VREF, 1024 x 0.0001875 = 0.1920 LSB high.
+# The coupling read back is 2663/2560 x 3 x 0.961322 = 3 fF.
+HAND_THRESHOLD_LSB = 0.1920
+HAND_COUPLING_FF = 3.0
+
+
+def bench(tmp_path, standin="dac_standin.spice", params=".param vcm=1.5"):
+    result, printed = run_bench(tmp_path, "linearity.sp", standin, params)
+    log = tmp_path / "run.log"
+    log.write_text(result.stdout)
+    return result, printed, log
+
+
+def test_standin_weights_by_hand(tmp_path):
+    _, printed, _ = bench(tmp_path)
+    assert printed["driven9"] == pytest.approx(1280, rel=1e-5)
+    assert printed["driven10"] == pytest.approx(2560, rel=1e-5)
+    assert printed["c10_self"] == pytest.approx(2663, rel=1e-5)
+    assert printed["w10_reverse"] == pytest.approx(2560, rel=1e-5)
+    assert printed["floating9"] == pytest.approx(1281.922644, rel=1e-6)
+    assert printed["floating3"] == pytest.approx(20.961322, rel=1e-6)
+    assert printed["floating8"] == pytest.approx(640, rel=1e-6)
+    # all that TOP sees: 5120 fF of weights and 300 fF to VSS
+    assert printed["top_total"] == pytest.approx(5420, rel=1e-6)
+
+
+def test_standin_figures_by_hand(tmp_path):
+    _, _, log = bench(tmp_path)
+    result = weights.figures(weights.read_log(log.read_text()))
+    assert result["msb_threshold_error_lsb"] == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
+    assert result["b10_coupling_ff"] == pytest.approx(HAND_COUPLING_FF, rel=1e-4)
+
+
+@pytest.mark.parametrize("c9, c3", [("0", "1.1f"), ("1.1f", "0")])
+def test_coupling_just_past_the_row(tmp_path, c9, c3):
+    _, _, log = bench(tmp_path, params=f".param vcm=1.5\n.param c9={c9} c3={c3}")
+    result = weights.figures(weights.read_log(log.read_text()))
+    assert result["b10_coupling_ff"] == pytest.approx(1.1, rel=1e-4)
+    assert result["b10_coupling_ff"] > 1.0
+
+
+def test_no_coupling_gives_zero(tmp_path):
+    _, _, log = bench(tmp_path, params=".param vcm=1.5\n.param c9=0 c3=0")
+    result = weights.figures(weights.read_log(log.read_text()))
+    assert abs(result["b10_coupling_ff"]) < 1e-4
+    assert abs(result["msb_threshold_error_lsb"]) < 1e-4
+
+
+def test_missing_netlist_gives_no_figure(tmp_path):
+    result, printed, log = bench(tmp_path, standin=None)
+    assert "driven0" not in printed
+    with pytest.raises(weights.WeightError):
+        weights.read_log(log.read_text())
+
+
+def test_garbled_netlist_gives_no_figure(tmp_path):
+    from test_benches import CASES
+    text = (CASES / "dac_standin.spice").read_text().replace(".ends tc_dac", "")
+    result, printed = run_bench(tmp_path, "linearity.sp", None, ".param vcm=1.5\n" + text)
+    assert "driven0" not in printed
+    with pytest.raises(weights.WeightError):
+        weights.read_log(result.stdout)
+
+
+def test_log_with_a_missing_name_fails():
+    text = "\n".join(f"{name} = 1" for name in weights.NAMES if name != "floating4")
+    with pytest.raises(weights.WeightError, match="floating4"):
+        weights.read_log(text)
+
+
+def test_log_with_a_garbled_value_fails():
+    text = "\n".join(f"{name} = {'1.2.3' if name == 'driven2' else '1'}" for name in weights.NAMES)
+    with pytest.raises(weights.WeightError, match="driven2"):
+        weights.read_log(text)
+
+
+def test_log_with_a_repeated_name_fails():
+    text = "\n".join(f"{name} = 2" for name in weights.NAMES) + "\ndriven0 = 3"
+    with pytest.raises(weights.WeightError, match="twice"):
+        weights.read_log(text)
+
+
+def test_negative_weight_fails():
+    values = {name: 2.0 for name in weights.NAMES}
+    values["c10_self"] = 5.0
+    values["top_total"] = 50.0
+    values["floating7"] = -1.0
+    with pytest.raises(weights.WeightError, match="floating7"):
+        weights.figures(values)
+
+
+def test_main_fails_without_a_log(tmp_path, capsys):
+    assert weights.main([str(tmp_path / "run.log")]) == 1
+    assert "no such log" in capsys.readouterr().err
+
+
+def test_top_parasitic_of_the_standin(tmp_path):
+    from taucap.analysis import top_parasitic
+    _, _, log = bench(tmp_path)
+    out = tmp_path / "extracted.py"
+    assert top_parasitic.main([str(log), "--run", "test", "--out", str(out)]) == 0
+    namespace = {}
+    exec(out.read_text(), namespace)
+    # 300 fF from TOP to VSS against 5120 fF of weights
+    assert namespace["TC_DAC_TOP_PARASITIC"] == pytest.approx(300e-15, rel=1e-5)
+    assert namespace["TC_DAC_WEIGHTS"] == pytest.approx(5120e-15, rel=1e-5)
+
+
+def test_top_parasitic_without_a_log_fails(tmp_path):
+    from taucap.analysis import top_parasitic
+    assert top_parasitic.main([str(tmp_path / "run.log"), "--run", "test", "--out", str(tmp_path / "x.py")]) == 1
+    assert not (tmp_path / "x.py").exists()

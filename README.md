@@ -5,9 +5,11 @@ on IHP SG13G2 with the 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, cap_cmim)
 A bootstrapped input switch drives a cascoded binary-weighted capacitor DAC that
 uses MSB-only junction-split switching. The project is a Python library of layout
 primitives, written with klayout.db and gdstk, and the block `tc_frontend` that the
-library lays out whole. So far the repository holds the primitives and their test cells:
-the unit pair cell, a common-centroid test array, the guard ring in its ptap and
-ntap forms and our own thick-oxide transistors. `tc_frontend` is not built yet.
+library lays out whole. So far the repository holds the primitives and their test cells
+(the unit pair cell, a common-centroid test array, the guard ring in its ptap and
+ntap forms and our own thick-oxide transistors) and `tc_dac`, the full 1024-pair
+capacitor array with its shielded routing. `tc_frontend` is not built yet, and
+`tc_dac` stands in for it under `signoff/frontend.toml`.
 
 ## Set-up
 
@@ -20,8 +22,9 @@ every failing item is on `signoff/pending`.
 ```
 python3 -m pip install -e ".[test]"
 make            # every layout into build/gds and every schematic into build/netlist
-make signoff    # signoff run signoff/primitives.toml
+make signoff    # signoff run on signoff/primitives.toml and signoff/frontend.toml
 make test       # the tests
+make check      # our layout check on every built cell
 make sizing     # the hand sizing table
 ```
 
@@ -35,12 +38,15 @@ nearer package stands in for one.
 |---|---|
 | `taucap/tech.py` | SG13G2 layers, rules and device names, read from the kit |
 | `taucap/sizing.py` | hand sizing of the front end |
-| `taucap/primitives/` | `mos`, `cap_unit`, `cap_array`, `guard_ring`, and drawing helpers |
+| `taucap/primitives/` | `mos`, `cap_unit`, `cap_array`, `guard_ring`, `shield_route`, the full array (`dac_pair`, `dac_placement`, `dac_search`, `dac_array`) and drawing helpers |
 | `taucap/cells.py` | the signed-off test cells |
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
+| `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route and inner nodes kept in their pair cells |
+| `taucap/analysis/` | post scripts and studies on the extracted array (weights, wiring capacitance, top-plate parasitic) |
+| `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |
 | `benches/` | ngspice decks with the kit's `.spiceinit` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` our inputs, `faults/` the planted bugs |
 | `doc/` | design notes, the review table and the CI budget |
 

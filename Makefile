@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
 
-.PHONY: all test check signoff sizing netlists clean
+.PHONY: all test check signoff sizing netlists clean tran
 
 all: $(GDS) $(NETLISTS)
 
@@ -32,6 +32,42 @@ check: all
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/frontend.toml
+
+# Transient weights of tc_dac at every corner against the .ac ones, too slow for
+# CI. CI runs every configuration in signoff/, so this one is written to build/.
+# signoff sim would put its runs under build/signoff/tran.sim.*, and --out keeps
+# them here instead. The .ac deck has no supply, and signoff sim refuses such a
+# deck over corners of different vdd, so it runs one corner at a time. The run
+# times are read from each run's folder.
+TRAN_CORNERS := tt ss_hot ff_cold
+tran: all
+	rm -rf build/tran
+	mkdir -p build/tran
+	printf '%s\n' 'include = "signoff/frontend.toml"' '' \
+	    '[[bench]]' 'name = "linearity_ac"' 'deck = "benches/linearity.sp"' '' \
+	    '[[bench]]' 'name = "linearity_tran"' 'deck = "benches/linearity_tran.sp"' 'minutes = 60' \
+	    > build/tran/tran.toml
+	$(SIGNOFF) sim build/tran/tran.toml linearity_tran --corner $$(echo $(TRAN_CORNERS) | tr ' ' ,) \
+	    --samples 0 -j 3 --out build/tran/tran > build/tran/tran.txt 2>&1 & \
+	for corner in $(TRAN_CORNERS); do \
+	    $(SIGNOFF) sim build/tran/tran.toml linearity_ac --corner $$corner --samples 0 -j 1 \
+	        --out build/tran/ac_$$corner >> build/tran/ac.txt 2>&1 || failed=1; \
+	done; \
+	wait $$! || failed=1; \
+	cat build/tran/ac.txt build/tran/tran.txt; test -z "$$failed"
+	printf '%s\n' 'Largest differences of the tc_dac weights in LSB, transient against .ac' '' \
+	    > build/tran/result.txt
+	printf '%-8s %9s %7s %10s %10s %10s  %s\n' corner 'tran (s)' 'ac (s)' driven floating msb 'within 0.1 LSB' \
+	    >> build/tran/result.txt
+	for corner in $(TRAN_CORNERS); do \
+	    ac=build/tran/ac_$$corner/spec/linearity_ac/$$corner; tran=build/tran/tran/spec/linearity_tran/$$corner; \
+	    $(PYTHON) -m taucap.analysis.agree $$ac/run.log $$tran/run.log > build/tran/$$corner.txt || failed=1; \
+	    printf '%-8s %9d %7d %s\n' $$corner \
+	        $$(( $$(stat -c %Y $$tran/run.log) - $$(stat -c %Y $$tran/run.log.cmd) )) \
+	        $$(( $$(stat -c %Y $$ac/run.log) - $$(stat -c %Y $$ac/run.log.cmd) )) \
+	        "$$($(PYTHON) -m taucap.analysis.agree --row $$ac/run.log $$tran/run.log)" >> build/tran/result.txt; \
+	done; \
+	cat build/tran/result.txt; test -z "$$failed"
 
 sizing:
 	$(PYTHON) -m taucap.sizing

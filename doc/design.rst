@@ -94,9 +94,8 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/primitives.toml`` (signoff
-1.6c) on commit fa049e7 in a clean clone on 2026-12-24, on the netlists that
-Magic extracted. The first run on commit f03388c gave the same figures to every
-printed digit, since the pair cell and the arrays have not changed since then. ``c_ff`` is the capacitance from ``TOP`` to the inner node of
+1.6c) in ``.ci/run`` on commit e2273ed in a clean clone on 2026-12-25, on the
+netlists that Magic extracted. ``c_ff`` is the capacitance from ``TOP`` to the inner node of
 the unit in ``tc_capunit``, measured in AC with the inner node held by the bench.
 The group weights are the charge that each group's bottom plate pushes into a
 held ``TOP`` when it steps from 0 to 3.0 V after a reset, with the inner nodes
@@ -106,8 +105,8 @@ floating.
 Figure                         tt        ss_hot    ff_cold   Limit
 =============================  ========  ========  ========  =============
 capunit.c_ff (fF)              9.509     10.377    8.643     7.9 to 10.6
-ccarray.ratio_error_pct (%)    0.036     0.033     0.041     at most 0.1
-ccarray.unit_weight_ff (fF)    4.201     4.614     3.792
+ccarray.ratio_error_pct (%)    0.009     0.008     0.009     at most 0.1
+ccarray.unit_weight_ff (fF)    4.200     4.613     3.791
 =============================  ========  ========  ========  =============
 
 The kit's model gives the unit 8.64 fF of area and 0.384 fF of fringe, 9.024 fF
@@ -122,15 +121,18 @@ Group errors at tt, against the mean unit weight of the array:
 =====  =====  ============  =========
 Group  Pairs  Weight (fF)   Error (%)
 =====  =====  ============  =========
-B0     1      4.2027        +0.035
-B1     1      4.2027        +0.036
-B2     2      8.4029        +0.006
-B3     4      16.803        -0.010
-B4     8      33.608        -0.005
+B0     1      4.2000        -0.009
+B1     1      4.2001        -0.006
+B2     2      8.4003        -0.006
+B3     4      16.801        -0.006
+B4     8      33.605        +0.006
 =====  =====  ============  =========
 
-The single-unit groups in the middle still weigh a little more than the rest,
-which is what is left of the neighbour coupling.
+The errors were 0.036 % at tt (commit fa049e7) until VSS Metal5 went under the
+``TOP`` spine of the test array in this step, so that every ``TOP`` shape
+outside the pair cells has VSS below it. The single-unit groups in the middle
+had weighed a little more than the rest, and now weigh a little less. We have
+not traced which coupling the plane took away.
 
 Full array
 ----------
@@ -303,12 +305,118 @@ VREF f9 / sum(f) and
 at every corner. Because ``tc_dac`` has no supply, the rows say that ``vdd``
 does not enter.
 
+Results of the full array
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/frontend.toml`` (signoff
+1.6c) in ``.ci/run`` on commit e2273ed in a clean clone on 2026-12-25. Magic
+extracted ``tc_dac`` with R and C (193,835 resistors). DRC, LVS and PEX pass,
+the three faults are caught, and the layout check passes.
+
+===============================  ==========  ==========  ==========  ===========
+Figure                           tt          ss_hot      ff_cold     Row
+===============================  ==========  ==========  ==========  ===========
+b10_coupling_ff (fF)             0.00012     0.00014     0.00009     -1 to 1
+msb_threshold_error_lsb (LSB)    0.0032      0.0029      0.0034      -0.1 to 0.1
+unit weight, sum / 1024 (fF)     4.5838      4.9966      4.1745
+sum of the weights (pF)          4.694       5.117       4.275
+all that TOP sees (pF)           7.965       8.432       7.495
+top-plate parasitic (pF)         3.271       3.316       3.220
+attenuation, weights / all       0.589       0.607       0.570
+===============================  ==========  ==========  ==========  ===========
+
+Every bit weighs within 0.004 LSB of its binary share at every corner, in both
+sets, where a bit's share is 1024 times its weight over the sum of the set (512
+times for the floating set of B0 to B9). B10 is the largest, 0.0028 LSB high at
+tt, and B8 is 0.0017 LSB low. The weight of B10 read the other way round,
+``w10_reverse``, equals ``driven10`` to every printed digit, so the off reset
+devices do not break reciprocity.
+
+The top-plate parasitic is larger than the plan assumed (0.14 pF). In the
+extracted netlist ``TOP`` has 1.14 pF of wiring capacitance to VSS, and each
+inner node has 4.86 fF to VSS, which ``TOP`` sees through CiA. We have not
+split these by layer yet. It scales with the
+bit, so it costs no linearity, but the attenuation is about 0.59. ``make
+sizing`` now takes the parasitic from ``taucap/extracted.py``, which
+``python3 -m taucap.analysis.top_parasitic`` writes from the tt run above, and
+adds 30 fF for the top-plate switch and the comparator input. The sampled noise
+at 125 C becomes 45 uV against 35 uV before, inside the 120 uV row.
+
+The wiring capacitance of each bottom-plate net, from ``python3 -m
+taucap.analysis.net_caps`` on the same extracted netlist, is below. "Beyond"
+takes away the bit's own share at B10's wiring per cell (5.65 fF), so it is the
+routing that does not scale. In that column bits 0 to 6 are all under the
+0.2 pF aim, B5 the highest at 189.1 fF. The whole wiring of B5 and B6, with the
+part over their own cells, is 279.5 fF and 358.9 fF.
+
+===  =====  ===========  ==========
+Bit  Cells  Wiring (fF)  Beyond (fF)
+===  =====  ===========  ==========
+B0   1      67.4         61.7
+B1   1      125.8        120.2
+B2   2      142.3        131.0
+B3   4      199.4        176.8
+B4   8      190.0        144.8
+B5   16     279.5        189.1
+B6   32     358.9        178.1
+B7   64     566.4        204.8
+B8   128    945.3        222.1
+B9   256    1617.4       171.1
+B10  512    2892.5       0
+===  =====  ===========  ==========
+
+Transient check of the weights
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second simulation of the weights is ``benches/linearity_tran.sp``: after a
+reset with ``TOP`` held at VCM, B0 to B10 step up from 0 to VREF one at a time,
+40 ns apart, then ``TOP`` steps 1 V down and back (``w10_reverse``), B10 is cut
+off by a switch, and B0 to B9 step down in turn. Two current-controlled sources
+integrate the charge into ``TOP`` and into B10, and the deck reads each step's
+charge from 0.9 of the period before the edge to 0.9 of the period after it,
+less the drift that it measures in the quiet half-period before the edge. In
+``tests/test_agree.py`` both benches run on the stand-in of ideal capacitors and
+must agree.
+
+``make tran`` runs the transient on the extracted ``tc_dac`` (R and C) at the
+three corners, three ngspice runs side by side, and the ``.ac`` bench again at
+each corner, and ``python3 -m taucap.analysis.agree`` compares the two sets of
+shares in LSB. The run below was made on 2026-12-25, on the layout of commit
+e2273ed with the transient deck of the commit that added it:
+
+========  ===============  ===========  ===========  ============  ==========
+Corner    Transient (s)    ``.ac`` (s)  Driven set   Floating set  MSB
+                                        (LSB)        (LSB)         threshold
+========  ===============  ===========  ===========  ============  ==========
+tt        1888             35           0.00081      0.00060       +0.00060
+ss_hot    1979             35           0.00089      0.00053       +0.00053
+ff_cold   1794             37           0.00117      0.00097       +0.00011
+========  ===============  ===========  ===========  ============  ==========
+
+Each column of differences is the largest over the set, transient less ``.ac``
+for the MSB threshold. All are under 0.0012 LSB, far inside the 0.1 LSB that the
+issue asks. The absolute weights of the transient are about 0.11 % higher than
+the ``.ac`` ones at every bit (4.5889 fF against 4.5838 fF for B0 at tt), the
+same factor for all, so it drops out of the shares. We have not traced where
+that factor comes from. In the transient ``w10_reverse`` is 2350.1 fF against
+``driven10`` 2349.5 fF at tt, 0.03 % apart, where the ``.ac`` bench gives the
+two equal to every printed digit.
+
+The seconds are ngspice's alone, from the time stamp of each run's command
+file to that of its log; the extraction before them took about 2 minutes. A
+transient takes about 31 minutes of one core at each corner, so the three do
+not fit the 55 minutes that CI may take on two cores, and they run outside CI.
+The ``.ac`` bench took 35 s a corner in this run, beside the three transients,
+against about 16 s in CI. Since the ``.ac`` bench with R and C keeps
+CI at 9.8 minutes on two cores, ``tc_dac`` stays extracted with R and C, as the
+specification asks, and no C-only run is needed.
+
 Areas
 ~~~~~
 
 The pair cell is 64.3 um2 for 11.5 um2 of MIM, because the TopMetal1 plates
-must keep 1.64 um apart (TM1.b). ``tc_dac`` takes 267.03 um x 356.88 um,
-95,298 um2, of which the 1024 pair cells are 65,864 um2. The stretch row of the
+must keep 1.64 um apart (TM1.b). ``tc_dac`` takes 96,154 um2 in the run above,
+of which the 1024 pair cells are 65,864 um2. The stretch row of the
 whole block is 50,000 um2, so the array alone is nearly twice it. The plan
 estimates about 45 um2 a pair for a mirrored 2 x 2 tile of one bit's pairs. That
 tile is not drawn yet and stays on ``signoff/pending`` as ``study:pair_tile``.
@@ -321,6 +429,7 @@ row ``pair_match`` stays open on ``signoff/pending``. The isolated-well nmos of
 the plan is not drawn yet.
 
 The top-plate parasitic of the extracted array is large (see Results of the
-full array), mostly the inner nodes' capacitance to the VSS Metal4 plane seen
-through CiA, and a thinner plane under the inner-node plate is the first thing to
-try. The routing of B2 and B5 is above the 0.2 pF aim for bits 0 to 6.
+full array), and a smaller Metal4 plane under the inner-node plate is the first
+thing to try. The transient check of the weights (Transient check of the
+weights) runs outside CI; ``make tran`` must be run again by hand after a change
+to the array.

@@ -42,8 +42,8 @@ First review
      - ``test_inner_node_dnl_per_ff`` and ``test_pair_weight_two_capacitor_case``
        in ``tests/test_sizing.py``; ``test_inner_node_stays_inside`` in
        ``tests/test_primitives.py``; the ``ccarray`` bench on the extracted test
-       array (``array_ratio``, 0.036 % at tt in the run on commit fa049e7 that
-       ``doc/design.rst`` names); the inner-node rule of
+       array (``array_ratio``, 0.009 % at tt in the run on commit e2273ed that
+       the design notes name under Results); the inner-node rule of
        ``taucap/checks/layout_check.py``, which ``make check`` runs on every
        built cell.
    * - O4
@@ -100,7 +100,7 @@ First review
      - The plan's CI budget sums to 67 minutes on two cores.
      - blocks the 60-minute limit
      - Each issue records its measured steps at 8 and 2 cores.
-     - ``doc/ci_budget.rst``.
+     - The CI budget, measured again on commit e2273ed.
 
 The hand sizing moved two figures of the plan. The threshold rise at ss_hot comes
 out as 0.61 V and k as 0.39 from the card's substrate doping, against the plan's
@@ -164,7 +164,7 @@ Review of the full array
 
 An extraction of a 32 x 32 build of the test array's routing showed the first
 three cases, and the review of that step added E4 and A1 to A3. The figures
-named here come from the run that ``doc/design.rst`` names under Results of the
+named here come from the run that the design notes name under Results of the
 full array.
 
 .. list-table::
@@ -200,8 +200,9 @@ full array.
      - Runs join only their own cells and leave by the nearest side; the
        outside lanes are one a bit.
      - ``python3 -m taucap.analysis.net_caps`` on the extracted netlist, with
-       its table in ``doc/design.rst``. B2 and B5 are still above the 0.2 pF
-       aim; the thd bench comes with ``tc_frontend``.
+       its table in the design notes (Results of the full array). The wiring
+       beyond each bit's own share is under the 0.2 pF aim on bits 0 to 6
+       (B5 the highest, 189.1 fF); the thd bench comes with ``tc_frontend``.
    * - Groups
      - The test array's cell and placer take at most five groups, and the full
        array needs eleven.
@@ -234,9 +235,10 @@ full array.
      - Weights from one small-signal solve of a few seconds, and a transient
        at three corners that agrees within 0.1 LSB.
      - ``benches/linearity.sp`` (about 16 s a run with KLU), the times in
-       ``doc/ci_budget.rst``, and the agreement of the transient in
-       ``doc/design.rst``. The Monte Carlo's DNL and its fault come in the next
-       issue.
+       the CI budget, and ``make tran`` outside CI (about 31 minutes a corner),
+       whose shares agree with the ``.ac`` ones within 0.0012 LSB at the three
+       corners (design notes, Transient check of the weights). The Monte
+       Carlo's DNL and its fault come in the next issue.
    * - A3
      - Whole-row placement gave C10 92 of the 124 cells beside the dummy ring
        against a share of 62, and loaded the gradients onto it.

@@ -26,6 +26,7 @@ make signoff    # signoff run on signoff/primitives.toml and signoff/frontend.to
 make test       # the tests
 make check      # our layout check on every built cell
 make sizing     # the hand sizing table
+make tran       # transient weights of tc_dac at three corners against the .ac ones (outside CI)
 ```
 
 `.ci/run` does all of this on a clean clone and prints `signoff/pending`. Every

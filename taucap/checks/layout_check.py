@@ -7,16 +7,13 @@ from pathlib import Path
 import klayout.db as db
 
 from taucap import tech
+from taucap.checks import CheckError, read_layout
 
 BELOW = dict(zip(tech.METALS[1:], tech.METALS))
 LABEL_PURPOSES = ("pin", "label", "text")
 CONDUCTORS = tech.METALS + list(tech.VIAS.values()) + ["MIM", "Vmim", "Cont", "GatPoly"]
 # problem places printed per part
 SHOWN = 5
-
-
-class CheckError(RuntimeError):
-    """The check could not judge its input."""
 
 
 def _um(value, dbu):
@@ -29,21 +26,6 @@ def _point(point, dbu):
 
 def _box(box, dbu):
     return f"({_um(box.left, dbu)}, {_um(box.bottom, dbu)}; {_um(box.right, dbu)}, {_um(box.top, dbu)})"
-
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
 
 
 def layer_indices(layout, kit):

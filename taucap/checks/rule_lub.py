@@ -6,11 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from taucap import tech
-
-
-
-class CheckError(RuntimeError):
-    """The check could not judge its input."""
+from taucap.checks import CheckError, read_layout
 
 
 def _region(layout, cell, name):
@@ -33,23 +29,13 @@ def violations(layout, cell, limit=None):
 
 def check_file(path, limit=None):
     """Judge the top cell of one GDS file; returns a result line, raises CheckError when it cannot."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
+    layout, top = read_layout(path)
     limit = tech.rule("LU_b") if limit is None else limit
-    bad, nplus, ties = violations(layout, tops[0], limit)
+    bad, nplus, ties = violations(layout, top, limit)
     if bad.is_empty():
-        return True, f"pass {tops[0].name}: {nplus} N+ active shapes, {ties} ties, none beyond {limit:g} um"
+        return True, f"pass {top.name}: {nplus} N+ active shapes, {ties} ties, none beyond {limit:g} um"
     spot = bad.bbox().center()
-    return False, (f"fail {tops[0].name}: N+ active beyond {limit:g} um of a substrate tie, "
+    return False, (f"fail {top.name}: N+ active beyond {limit:g} um of a substrate tie, "
                    f"{bad.count()} pieces, first near ({spot.x * layout.dbu:.2f}, {spot.y * layout.dbu:.2f})")
 
 

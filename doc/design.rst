@@ -419,7 +419,7 @@ must keep 1.64 um apart (TM1.b). ``tc_dac`` takes 96,154 um2 in the run above,
 of which the 1024 pair cells are 65,864 um2. The stretch row of the
 whole block is 50,000 um2, so the array alone is nearly twice it. The plan
 estimates about 45 um2 a pair for a mirrored 2 x 2 tile of one bit's pairs. That
-tile is not drawn yet and stays on ``signoff/pending`` as ``study:pair_tile``.
+tile is not drawn yet; the reason of the pending row ``frontend:spec:area`` names it.
 
 Open items
 ----------

@@ -217,8 +217,8 @@ full array.
      - The smallest cell or same-bit tile that keeps every inner node's
        surroundings identical.
      - Not done: the cell is 64.3 um2 and ``tc_dac`` about 95,000 um2; the
-       mirrored 2 x 2 tile stays on ``signoff/pending`` as
-       ``study:pair_tile``.
+       mirrored 2 x 2 tile is not drawn and is named in the reason of the
+       pending row ``frontend:spec:area``.
    * - A1
      - ``msb_short`` gives DNL of -0.4995 LSB at codes 511 and 512, so it is
        caught only when the array's own carry error is small.

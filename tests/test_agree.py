@@ -106,7 +106,7 @@ def test_negative_weight_fails(tmp_path, capsys):
 
 
 def test_repeated_value_fails(tmp_path, capsys):
-    fails(tmp_path, capsys, lines(weights()) + "driven10 = 2.3e+03\n", "driven10 is printed a second time")
+    fails(tmp_path, capsys, lines(weights()) + "driven10 = 2.3e+03\n", "driven10 is printed twice")
 
 
 def test_missing_log_fails(tmp_path, capsys):

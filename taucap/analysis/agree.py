@@ -1,46 +1,25 @@
 """Compares the transient weights of tc_dac with the small-signal ones, in LSB."""
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
+
+from taucap.analysis.weights import WeightError, read_log as read_values
 
 BITS = 10
 LIMIT_LSB = 0.1
 SETS = {"driven": BITS + 1, "floating": BITS}
 NAMES = [f"{prefix}{k}" for prefix, count in SETS.items() for k in range(count)]
-LINE = re.compile(r"^\s*((?:driven|floating)\d+)\s*=(.*)$")
-
-
-class AgreeError(RuntimeError):
-    """A log that does not hold exactly one readable value of every weight."""
 
 
 def read_log(path):
     """The weights {name: fF} that a linearity bench printed."""
     path = Path(path)
     if not path.is_file():
-        raise AgreeError(f"{path}: no such log")
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = LINE.match(line)
-        if not match or match[1] not in NAMES:
-            continue
-        name, words = match[1], match[2].split()
-        where = f"{path}:{number}"
-        try:
-            value = float(words[0]) if len(words) == 1 else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise AgreeError(f"{where}: {name} has no readable value: {line.strip()!r}")
+        raise WeightError(f"{path}: no such log")
+    values = read_values(path.read_text(errors="replace"), NAMES, str(path))
+    for name, value in values.items():
         if value <= 0:
-            raise AgreeError(f"{where}: {name} = {value} fF, but a weight must be positive")
-        if name in values:
-            raise AgreeError(f"{where}: {name} is printed a second time")
-        values[name] = value
-    if missing := [name for name in NAMES if name not in values]:
-        raise AgreeError(f"{path}: no value of {', '.join(missing)}")
+            raise WeightError(f"{path}: {name} = {value} fF, but a weight must be positive")
     return values
 
 
@@ -101,7 +80,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         ac, tran = read_log(args.ac), read_log(args.tran)
-    except AgreeError as error:
+    except WeightError as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
     print(row(ac, tran) if args.row else report(ac, tran))

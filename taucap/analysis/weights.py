@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 BITS = 10
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 NAMES = ([f"driven{k}" for k in range(BITS + 1)] + [f"floating{k}" for k in range(BITS)]
          + ["c10_self", "w10_reverse", "top_total"])
 
@@ -15,26 +15,25 @@ class WeightError(RuntimeError):
     """The bench's log does not hold a whole, readable weight set."""
 
 
-def read_log(text):
-    """The bench's printed values {name: fF}; every name once, every value a finite number."""
+def read_log(text, names=NAMES, source="log"):
+    """The values {name: fF} that a linearity bench printed; every name once, every value a finite number."""
     values = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         match = LINE.match(line)
-        if not match or match.group(1) not in NAMES:
+        if not match or match[1] not in names:
             continue
-        name, word = match.groups()
+        name, words = match[1], match[2].split()
         try:
-            value = float(word)
+            value = float(words[0]) if len(words) == 1 else math.nan
         except ValueError:
-            raise WeightError(f"{name}: {word!r} is not a number") from None
+            value = math.nan
         if not math.isfinite(value):
-            raise WeightError(f"{name}: {word!r} is not a finite number")
+            raise WeightError(f"{source}:{number}: {name} has no readable value: {line.strip()!r}")
         if name in values:
-            raise WeightError(f"{name} is printed twice")
+            raise WeightError(f"{source}:{number}: {name} is printed twice")
         values[name] = value
-    missing = [name for name in NAMES if name not in values]
-    if missing:
-        raise WeightError(f"the log lacks {', '.join(missing)}")
+    if missing := [name for name in names if name not in values]:
+        raise WeightError(f"{source}: no value of {', '.join(missing)}")
     return values
 
 

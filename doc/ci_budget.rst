@@ -40,6 +40,11 @@ solves of the extracted array (a 220,000-line netlist) with KLU, about 16 s of
 one core. During both runs one more ngspice
 process, a transient of the weights (see the design notes), shared the machine.
 
+Two later 8-core runs of ``.ci/run``, on commits d91c919 and 2064f49 on
+2026-12-25 with no other simulation running, took 558 s and 517 s, with the frontend
+spec check at 409 s and 394 s against 221 s above. The cause of the slower spec
+check was not traced, and the 2-core column was not measured again.
+
 The 2-core total is 9.8 minutes against the 55 minutes that CI may take. The
 next issue adds the behavioural loop to the same runs and the ``msb_short``
 fault, which runs the 40 samples again on its copy, about 4 more minutes on 2

@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
 
-.PHONY: all test check signoff sizing netlists clean tran
+.PHONY: all test check signoff sizing netlists clean tran mc500
 
 all: $(GDS) $(NETLISTS)
 
@@ -68,6 +68,18 @@ tran: all
 	        "$$($(PYTHON) -m taucap.analysis.agree --row $$ac/run.log $$tran/run.log)" >> build/tran/result.txt; \
 	done; \
 	cat build/tran/result.txt; test -z "$$failed"
+
+# The linearity bench over 500 mismatch samples at tt, outside CI. The table and
+# the histograms go to doc/, named after the run; MC_RUN names it there.
+MC_SAMPLES := 500
+MC_JOBS ?= 4
+MC_RUN ?= make mc500 on commit $(shell git rev-parse --short HEAD 2>/dev/null)
+mc500: all
+	rm -rf build/mc500
+	$(SIGNOFF) sim signoff/frontend.toml linearity --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	    --out build/mc500 > build/mc500.txt 2>&1 || { tail -20 build/mc500.txt; exit 1; }
+	$(PYTHON) -m taucap.analysis.mc build/mc500/spec/linearity --samples $(MC_SAMPLES) \
+	    --run "$(MC_RUN)" --table doc/mc500.rst --plot doc/mc500.svg
 
 sizing:
 	$(PYTHON) -m taucap.sizing

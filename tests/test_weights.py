@@ -37,22 +37,31 @@ def test_standin_weights_by_hand(tmp_path):
 
 def test_standin_figures_by_hand(tmp_path):
     _, _, log = bench(tmp_path)
-    result = weights.figures(weights.read_log(log.read_text()))
+    result = weights.figures(weights.read_log(log.read_text()), 3.0)
     assert result["msb_threshold_error_lsb"] == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
     assert result["b10_coupling_ff"] == pytest.approx(HAND_COUPLING_FF, rel=1e-4)
+    # The driven set is binary (5 fF a unit), so only the MSB threshold moves: the
+    # level of code 512 sits 0.1920 LSB high, code 511 is that much wide and code
+    # 512 that much narrow, and the tie goes to the lower code.
+    assert result["dnl_worst_lsb"] == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
+    assert result["dnl_signed_lsb"] > 0
+    assert result["dnl_worst_code"] == 511
+    assert result["inl_worst_lsb"] == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
+    assert result["inl_worst_code"] == 512
+    assert 60.5 < result["sndr_db"] < 61.0
 
 
 @pytest.mark.parametrize("c9, c3", [("0", "1.1f"), ("1.1f", "0")])
 def test_coupling_just_past_the_row(tmp_path, c9, c3):
     _, _, log = bench(tmp_path, params=f".param vcm=1.5\n.param c9={c9} c3={c3}")
-    result = weights.figures(weights.read_log(log.read_text()))
+    result = weights.figures(weights.read_log(log.read_text()), 3.0)
     assert result["b10_coupling_ff"] == pytest.approx(1.1, rel=1e-4)
     assert result["b10_coupling_ff"] > 1.0
 
 
 def test_no_coupling_gives_zero(tmp_path):
     _, _, log = bench(tmp_path, params=".param vcm=1.5\n.param c9=0 c3=0")
-    result = weights.figures(weights.read_log(log.read_text()))
+    result = weights.figures(weights.read_log(log.read_text()), 3.0)
     assert abs(result["b10_coupling_ff"]) < 1e-4
     assert abs(result["msb_threshold_error_lsb"]) < 1e-4
 
@@ -97,11 +106,11 @@ def test_negative_weight_fails():
     values["top_total"] = 50.0
     values["floating7"] = -1.0
     with pytest.raises(weights.WeightError, match="floating7"):
-        weights.figures(values)
+        weights.figures(values, 3.0)
 
 
 def test_main_fails_without_a_log(tmp_path, capsys):
-    assert weights.main([str(tmp_path / "run.log")]) == 1
+    assert weights.main([str(tmp_path / "run.log"), "--vref", "3.0"]) == 1
     assert "no such log" in capsys.readouterr().err
 
 
@@ -121,3 +130,29 @@ def test_top_parasitic_without_a_log_fails(tmp_path):
     from taucap.analysis import top_parasitic
     assert top_parasitic.main([str(tmp_path / "run.log"), "--run", "test", "--out", str(tmp_path / "x.py")]) == 1
     assert not (tmp_path / "x.py").exists()
+
+
+def test_main_prints_the_loop_figures(tmp_path, capsys, monkeypatch):
+    _, _, log = bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
+    assert weights.main([str(log)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_worst_lsb"]) == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
+    assert set(printed) >= {"inl_worst_lsb", "sndr_db", "msb_threshold_error_lsb"}
+
+
+@pytest.mark.parametrize("env, argv", [(None, []), ("", []), ("3 V", []), ("-3", []), (None, ["--vref"]),
+                                        (None, ["--vref", "nan"])])
+def test_main_fails_without_a_readable_vref(tmp_path, capsys, monkeypatch, env, argv):
+    _, _, log = bench(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    if env is not None:
+        monkeypatch.setenv("SIGNOFF_VREF", env)
+    assert weights.main([str(log)] + argv) == 2
+    assert "VREF" in capsys.readouterr().err
+
+
+def test_vref_on_the_command_line_wins(tmp_path, capsys, monkeypatch):
+    _, _, log = bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VREF", "garbled")
+    assert weights.main(["--vref", "3.0", str(log)]) == 0

@@ -1,14 +1,19 @@
-"""Post script of the linearity bench: MSB threshold and B10 coupling from the two weight sets."""
+"""Post script of the linearity bench: MSB threshold, B10 coupling, DNL, INL and SNDR from the two weight sets."""
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from taucap.analysis import sar
+
 BITS = 10
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 NAMES = ([f"driven{k}" for k in range(BITS + 1)] + [f"floating{k}" for k in range(BITS)]
          + ["c10_self", "w10_reverse", "top_total"])
+# the specification's input-referred noise (noise row), added to the sine of the enob row
+NOISE_RMS = 120e-6
+NOISE_SEED = 1
 
 
 class WeightError(RuntimeError):
@@ -37,8 +42,13 @@ def read_log(text, names=NAMES, source="log"):
     return values
 
 
-def figures(values):
-    """msb_threshold_error_lsb and b10_coupling_ff from the weights in fF.
+def figures(values, vref):
+    """The bench's figures from the weights in fF and VREF in volts.
+
+    dnl_worst_lsb and inl_worst_lsb are the largest magnitudes of the end-point
+    DNL and INL of the junction-split loop (taucap.analysis.sar), with the codes
+    where they fall and their signs in dnl_signed_lsb and inl_signed_lsb;
+    sndr_db is the loop's SNDR with the specification's 120 uV rms of input noise.
 
     With B10 floating, the MSB test sets B9 against the sum of B0 to B9, so its
     threshold is VREF f9 / sum(f), and 1024 LSB span VREF. When B10 floats, a
@@ -55,11 +65,41 @@ def figures(values):
         raise WeightError(f"c10_self = {values['c10_self']} fF is not above B10's weight {driven[BITS]} fF")
     threshold = floating[BITS - 1] / sum(floating)
     coupling = values["c10_self"] / driven[BITS] * sum(f - d for f, d in zip(floating, driven))
-    return {"msb_threshold_error_lsb": 2 ** BITS * (threshold - 0.5), "b10_coupling_ff": coupling}
+    transitions = sar.levels(driven, floating, vref)
+    table = sar.linearity(transitions)
+    dnl_code, dnl = table.worst(table.dnl)
+    inl_code, inl = table.worst(table.inl)
+    return {"msb_threshold_error_lsb": 2 ** BITS * (threshold - 0.5), "b10_coupling_ff": coupling,
+            "dnl_worst_lsb": abs(dnl), "dnl_signed_lsb": dnl, "dnl_worst_code": dnl_code,
+            "inl_worst_lsb": abs(inl), "inl_signed_lsb": inl, "inl_worst_code": inl_code,
+            "sndr_db": sar.sndr_db(transitions, vref, NOISE_RMS, seed=NOISE_SEED)}
+
+
+def reference(argv):
+    """VREF in volts from --vref V in argv or from SIGNOFF_VREF, which signoff sets from the corner."""
+    if "--vref" in argv:
+        index = argv.index("--vref")
+        words = argv[index + 1:index + 2]
+        del argv[index:index + 2]
+        text, source = (words[0] if words else ""), "--vref"
+    else:
+        text, source = os.environ.get("SIGNOFF_VREF", ""), "SIGNOFF_VREF"
+    try:
+        vref = float(text)
+    except ValueError:
+        raise WeightError(f"{source} gives no VREF in volts: {text!r}") from None
+    if not math.isfinite(vref) or vref <= 0:
+        raise WeightError(f"{source} = {text}: VREF must be a positive number of volts")
+    return vref
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    try:
+        vref = reference(argv)
+    except WeightError as error:
+        print(f"weights: {error}", file=sys.stderr)
+        return 2
     if argv:
         path = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
@@ -70,8 +110,8 @@ def main(argv=None):
     try:
         if not path.is_file():
             raise WeightError(f"{path}: no such log")
-        result = figures(read_log(path.read_text(errors="replace")))
-    except WeightError as error:
+        result = figures(read_log(path.read_text(errors="replace")), vref)
+    except (WeightError, sar.LoopError) as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
 
-.PHONY: all test check signoff sizing netlists clean tran mc500
+.PHONY: all test check signoff sizing netlists clean tran crossing mc500
 
 all: $(GDS) $(NETLISTS)
 
@@ -68,6 +68,29 @@ tran: all
 	        "$$($(PYTHON) -m taucap.analysis.agree --row $$ac/run.log $$tran/run.log)" >> build/tran/result.txt; \
 	done; \
 	cat build/tran/result.txt; test -z "$$failed"
+
+# Levels of codes 512 and 768 from a transient of tc_dac at tt against the loop on
+# the .ac weights, outside CI like tran. VREF is the tt corner's.
+crossing: all
+	rm -rf build/crossing
+	mkdir -p build/crossing
+	printf '%s\n' 'include = "signoff/frontend.toml"' '' \
+	    '[[bench]]' 'name = "linearity_ac"' 'deck = "benches/linearity.sp"' '' \
+	    '[[bench]]' 'name = "crossing_tran"' 'deck = "benches/crossing_tran.sp"' 'minutes = 30' \
+	    > build/crossing/crossing.toml
+	$(SIGNOFF) sim build/crossing/crossing.toml crossing_tran --corner tt --samples 0 -j 1 \
+	    --out build/crossing/tran > build/crossing/tran.txt 2>&1 & \
+	$(SIGNOFF) sim build/crossing/crossing.toml linearity_ac --corner tt --samples 0 -j 1 \
+	    --out build/crossing/ac > build/crossing/ac.txt 2>&1 || failed=1; \
+	wait $$! || failed=1; \
+	cat build/crossing/ac.txt build/crossing/tran.txt; test -z "$$failed"
+	ac=build/crossing/ac/spec/linearity_ac/tt; tran=build/crossing/tran/spec/crossing_tran/tt; \
+	$(PYTHON) -m taucap.analysis.crossing --vref 3.0 $$ac/run.log $$tran/run.log \
+	    > build/crossing/result.txt || failed=1; \
+	printf '\nngspice run times: crossing_tran %d s, linearity_ac %d s\n' \
+	    $$(( $$(stat -c %Y $$tran/run.log) - $$(stat -c %Y $$tran/run.log.cmd) )) \
+	    $$(( $$(stat -c %Y $$ac/run.log) - $$(stat -c %Y $$ac/run.log.cmd) )) >> build/crossing/result.txt; \
+	cat build/crossing/result.txt; test -z "$$failed"
 
 # The linearity bench over 500 mismatch samples at tt, outside CI. The table and
 # the histograms go to doc/, named after the run; MC_RUN names it there.

@@ -166,9 +166,32 @@ def lsb(vref=VREF):
 
 
 def carry_dnl_sigma(kit=KIT):
-    """Sigma of the major-carry step in LSB, 2**(BITS-1) unit pairs against one fewer."""
+    """Sigma of the major-carry step in LSB for a conventional search, 2**(BITS-1) unit pairs
+    against one fewer."""
     pairs = 2 ** BITS - 1
     return math.sqrt(pairs) * unit_mismatch(kit=kit) / math.sqrt(2)
+
+
+def split_carry_dnl_sigma(kit=KIT):
+    """Sigma in LSB of the DNL of codes 511 and 512 with the junction-split search.
+
+    Every pair draws its own error, unit mismatch / sqrt(2) for two units in series,
+    so a bit of n pairs moves by sqrt(n) of that. Each bit's share is the slope of
+    carry_dnl against its weight, taken numerically. By hand the MSB test gives B9
+    1.5 times its weight and the bits below -0.5 times, so code 511 comes out at
+    sqrt(0.25 x 256 + 2.25 x 255 + 0.25 + 0.25 x 512) = 27.7 pair sigmas and code
+    512, where B1 also counts once more, at 27.7 too."""
+    pair = unit_mismatch(kit=kit) / math.sqrt(2)
+    counts = [1] + [2 ** bit for bit in range(BITS)]
+    nominal = carry_dnl(counts)
+    step = 1e-3
+    variance = [0.0, 0.0]
+    for bit, count in enumerate(counts):
+        moved = list(counts)
+        moved[bit] += step
+        for side, (after, before) in enumerate(zip(carry_dnl(moved), nominal)):
+            variance[side] += ((after - before) / step) ** 2 * count * pair ** 2
+    return tuple(math.sqrt(value) for value in variance)
 
 
 # noise and droop
@@ -331,6 +354,7 @@ def rows(kit=KIT):
     unit = {corner: unit_capacitance(corner, kit=kit) for corner in CAP_CORNERS}
     total = {corner: array_capacitance(corner, kit) for corner in CAP_CORNERS}
     carry = {corner: inner_node_dnl(1e-15, corner, kit) for corner in CAP_CORNERS}
+    split = split_carry_dnl_sigma(kit)
     area = cap_area_coefficient(kit=kit) * 1e15
     fringe = cap_perimeter_coefficient(kit) * 1e18
     side = UNIT_SIDE * 1e6
@@ -347,8 +371,11 @@ def rows(kit=KIT):
         ("Ctot, bcs", total["cap_bcs"] * 1e12, "pF", "as typ, cap_bcs unit"),
         ("Ctot, wcs", total["cap_wcs"] * 1e12, "pF", "as typ, cap_wcs unit"),
         ("LSB", lsb() * 1e3, "mV", f"VREF / {2 ** BITS}, VREF = {VREF} V"),
-        ("Major-carry DNL sigma", carry_dnl_sigma(kit), "LSB",
+        ("Major-carry DNL sigma, conventional", carry_dnl_sigma(kit), "LSB",
          f"sqrt({2 ** (BITS - 1)} + {2 ** (BITS - 1) - 1}) unit pairs x unit mismatch / sqrt(2)"),
+        ("DNL sigma code 511, junction-split", split[0], "LSB",
+         "each bit's slope of the DNL x sqrt(its pairs) x pair mismatch"),
+        ("DNL sigma code 512, junction-split", split[1], "LSB", "as code 511"),
         ("Top-plate parasitic Cpt", TOP_PARASITIC * 1e12, "pF",
          f"extracted tc_dac {TC_DAC_TOP_PARASITIC * 1e12:.3f} pF ({EXTRACTED_RUN}) + "
          f"{UNDRAWN_TOP_PARASITIC * 1e15:.0f} fF not drawn yet"),

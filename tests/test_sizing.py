@@ -254,3 +254,13 @@ def test_garbled_kit_file(kit_copy, relative, pattern, replacement, reader, valu
         reader()
     assert Path(relative).name in str(error.value)
     assert value in str(error.value)
+
+
+def test_split_carry_dnl_sigma_by_hand():
+    # Code 511: 0.5 C9 - 1.5 (C0..C8) + 0.5 C10 + C0, so 0.25 x 256 + 2.25 x 255 + 0.25 x 1
+    # + 0.25 x 512 = 766 pair variances; code 512 adds B1's own 1.5: 770.
+    pair = sizing.unit_mismatch() / math.sqrt(2)
+    below, above = sizing.split_carry_dnl_sigma()
+    assert below == pytest.approx(math.sqrt(766) * pair, rel=1e-4)
+    assert above == pytest.approx(math.sqrt(770) * pair, rel=1e-4)
+    assert below < sizing.carry_dnl_sigma()

@@ -27,6 +27,8 @@ make test       # the tests
 make check      # our layout check on every built cell
 make sizing     # the hand sizing table
 make tran       # transient weights of tc_dac at three corners against the .ac ones (outside CI)
+make crossing   # transient levels of codes 512 and 768 against the SAR loop's (outside CI)
+make mc500      # the linearity bench over 500 mismatch samples, table and histograms into doc/ (outside CI)
 ```
 
 `.ci/run` does all of this on a clean clone and prints `signoff/pending`. Every
@@ -44,7 +46,7 @@ nearer package stands in for one.
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
 | `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route and inner nodes kept in their pair cells |
-| `taucap/analysis/` | post scripts and studies on the extracted array (weights, wiring capacitance, top-plate parasitic) |
+| `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic) |
 | `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |
 | `benches/` | ngspice decks with the kit's `.spiceinit` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

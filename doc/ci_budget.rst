@@ -4,48 +4,43 @@ CI budget
 CI runs ``.ci/run`` on a clean clone: it installs the Python packages, builds
 every layout and schematic, runs ``make test`` and ``make check`` (our layout
 check on every built cell), and then ``signoff run`` on both configurations,
-``signoff/frontend.toml`` with ``tc_dac`` and ``signoff/primitives.toml``, each
-with its three faults. The times below were measured on commit e2273ed on
-2026-12-25, each column in a fresh clone with an empty HOME. The 2-core column is
-the same run under ``taskset -c 0,1``, where ``nproc`` reports 2.
+``signoff/frontend.toml`` with ``tc_dac`` and ``signoff/primitives.toml``. The
+times below were measured on commit a02b989 on 2026-12-25, each column in a
+fresh clone with an empty HOME and no other simulation on the machine. The
+2-core column is the same run under ``taskset -c 0,1``, where ``nproc``
+reports 2.
 
-=========================================  ========  ========
-Step                                       8 cores   2 cores
-=========================================  ========  ========
-``pip install -e ".[test]"``               5.5 s     6.3 s
-``make`` (7 layouts, 7 schematics)         2.6 s     2.2 s
-``make test`` (pytest, 200 tests)          7.8 s     7.0 s
-``make check``                             1.5 s     1.9 s
-frontend: drc                              32 s      53 s
-frontend: lvs                              18 s      17 s
-frontend: pex (R and C)                    88 s      85 s
-frontend: spec (43 linearity runs)         221 s     476 s
-frontend: faults (3 planted copies)        39 s      61 s
-``signoff run signoff/frontend.toml``      261 s     537 s
-primitives: drc                            8 s       12 s
-primitives: lvs                            1 s       6 s
-primitives: pex                            1 s       6 s
-primitives: spec (2 benches x 3 corners)   2 s       13 s
-primitives: faults (3 planted copies)      13 s      19 s
-``signoff run signoff/primitives.toml``    22 s      32 s
-``.ci/run`` from start to end              302 s     587 s
-=========================================  ========  ========
+=============================================  ========  ========
+Step                                           8 cores   2 cores
+=============================================  ========  ========
+``pip install -e ".[test]"``                   5 s       4 s
+``make`` (7 layouts, 7 schematics)             2 s       2 s
+``make test`` (pytest, 292 tests)              6 s       6 s
+``make check``                                 2 s       2 s
+frontend: drc                                  23 s      29 s
+frontend: lvs                                  12 s      23 s
+frontend: pex (R and C)                        60 s      70 s
+frontend: spec (43 linearity runs)             145 s     378 s
+frontend: faults (6 planted copies)            635 s     652 s
+``signoff run signoff/frontend.toml``          781 s     1030 s
+primitives: all checks and 3 faults            14 s      25 s
+``.ci/run`` from start to end                  811 s     1070 s
+=============================================  ========  ========
 
 The signoff lines are the seconds that its report gives for each check. The
 checks overlap, so they do not add up to the whole run, and the step times
-come from time stamps on the output of ``.ci/run``. The linearity bench runs at
-the three corners and, because the lock's rows ``dnl_mc``, ``inl_mc`` and
-``enob`` ask for 40 samples, 40 times more at tt. Each run is three ``.ac``
-solves of the extracted array (a 220,000-line netlist) with KLU, about 16 s of
-one core. During both runs one more ngspice
-process, a transient of the weights (see the design notes), shared the machine.
+come from time stamps on each line of the output of ``.ci/run``. The linearity
+bench runs at the three corners and, because the rows ``dnl_mc``, ``inl_mc``
+and ``enob`` ask for 40 samples, 40 times more at tt. Each run is three
+``.ac`` solves of the extracted array (a 220,000-line netlist) with KLU, about
+16 s of one core, and the loop of the post script adds about 0.2 s.
 
-Two later 8-core runs of ``.ci/run``, on commits d91c919 and 2064f49 on
-2026-12-25 with no other simulation running, took 558 s and 517 s, with the frontend
-spec check at 409 s and 394 s against 221 s above. The cause of the slower spec
-check was not traced, and the 2-core column was not measured again.
+The faults take most of the time. ``msb_short`` is judged on ``dnl_mc``, so
+signoff extracts its patched copy and runs the 40 samples on it, and runs the
+same 40 samples on a clean copy to show that the row passes there. The two
+``c9_short`` entries extract their copies and run the three corners. The three
+layout faults need only DRC, LVS or our layout check on their copies.
 
-The 2-core total is 9.8 minutes against the 55 minutes that CI may take. The
-next issue adds the behavioural loop to the same runs and the ``msb_short``
-fault, which runs the 40 samples again on its copy, about 4 more minutes on 2
-cores at today's rate.
+The faults take about as long on 2 cores as on 8, and the spec check 2.6 times
+as long. The 2-core total is 17.8 minutes against the 55 minutes that CI may
+take.

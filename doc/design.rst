@@ -394,8 +394,8 @@ ff_cold   1794             37           0.00117      0.00097       +0.00011
 ========  ===============  ===========  ===========  ============  ==========
 
 Each column of differences is the largest over the set, transient less ``.ac``
-for the MSB threshold. All are under 0.0012 LSB, far inside the 0.1 LSB that the
-issue asks. The absolute weights of the transient are about 0.11 % higher than
+for the MSB threshold. All are under 0.0012 LSB, far inside the 0.1 LSB that we
+allow. The absolute weights of the transient are about 0.11 % higher than
 the ``.ac`` ones at every bit (4.5889 fF against 4.5838 fF for B0 at tt), the
 same factor for all, so it drops out of the shares. We have not traced where
 that factor comes from. In the transient ``w10_reverse`` is 2350.1 fF against
@@ -407,9 +407,153 @@ file to that of its log; the extraction before them took about 2 minutes. A
 transient takes about 31 minutes of one core at each corner, so the three do
 not fit the 55 minutes that CI may take on two cores, and they run outside CI.
 The ``.ac`` bench took 35 s a corner in this run, beside the three transients,
-against about 16 s in CI. Since the ``.ac`` bench with R and C keeps
-CI at 9.8 minutes on two cores, ``tc_dac`` stays extracted with R and C, as the
-specification asks, and no C-only run is needed.
+against about 16 s in CI. With the Monte Carlo and its fault, CI takes 17.8
+minutes on two cores (see the CI budget), so ``tc_dac`` stays extracted with R
+and C, as the specification asks, and no C-only run is needed.
+
+Junction-split loop and linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The converter's linearity comes from the weights of the ``linearity`` bench
+through a behavioural SAR loop, ``taucap/analysis/sar.py``. It follows the
+junction-split sequence of the thesis (A 1.8 V 10-bit 500-kS/s low power SAR ADC
+for implantable epilepsy devices, Section 2.2.3). For the MSB, B10 floats, B9
+goes to VREF and B0 to B8 to VSS, so the comparator sees VIN against
+VREF f9 / (f0 + ... + f9) with the floating set. From then on B10 is driven,
+to VREF when the MSB is 1, and bit i (plate B(i+1)) is tried against
+VREF (the plates already at VREF + d(i+1)) / (d0 + ... + d10) with the driven
+set. B0 is the termination and never switches. A parasitic from ``TOP`` to VSS
+scales both sides of every comparison alike, so it does not enter.
+
+The loop does not sweep the input. Each code's input range is where every
+decision on its path goes its way, above the threshold of each 1 and below that
+of each 0, and the search tree keeps the ranges in order. Level k is the lower
+end of the first non-empty range from code k up, so a missing code shares the
+level of the next one. From the 1023 levels we use end-point DNL and INL: the
+LSB is (T1023 - T1)/1022, the DNL of code k (1 to 1022) is
+(T(k+1) - Tk)/LSB - 1 and the INL of level k (1 to 1023) is
+(Tk - T1)/LSB - (k - 1). The worst is the largest magnitude, the lower code on
+a tie. SNDR comes from a 4096-point coherent sine of 1021 cycles, full scale
+less 1 dB about VREF/2, with 120 uV rms of Gaussian noise from
+``random.Random(1)`` added at the input, and a single-bin DFT of the codes.
+
+The post script ``taucap/analysis/weights.py`` prints ``dnl_worst_lsb``,
+``inl_worst_lsb`` (the magnitudes, with the codes and signs beside them) and
+``sndr_db`` after every run, with VREF from ``SIGNOFF_VREF``. The hand cases
+are in ``tests/test_sar.py``. Ideal binary weights give zero DNL and INL at
+every code and 60.96 dB without noise. An error e in B9's floating weight moves
+level 512 by 512 e / (512 + e) LSB (+0.998 and -1.002 for e = +1 and -1). An
+error e in C10 gives codes 511 and 512 a DNL of 510 e / (1022 + e), about
+e / 2. The bench on the stand-in array of ``tests/test_weights.py`` gives
+0.1920 LSB at code 511, the hand figure of its MSB threshold.
+
+The rows ``dnl`` and ``inl`` hold at three corners of different VDD, and
+signoff refuses them on a deck that never uses ``{vdd}`` unless the row gives a
+reason, which a row of the locked limits cannot. ``tc_dac`` has no supply, so
+the project rows ``dnl_corners`` and ``inl_corners`` carry the same limits
+with that reason, and ``dnl`` and ``inl`` stay on ``signoff/pending`` with a
+'tool:' reason. The same holds for the fault ``c9_short``, which signoff cannot
+judge on ``spec:dnl``. The entry ``c9_short_corners`` applies the same patch
+against ``dnl_corners``.
+
+Results of the loop
+~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``tc_dac`` alone. The switches, their charge injection
+and the comparator are not drawn yet, so they will move when ``tc_frontend``
+exists. The corner and 40-sample figures are from ``.ci/run`` on commit
+a02b989 in a clean clone with an empty HOME on 2026-12-25 (signoff 1.6c,
+8 cores).
+
+===============================  ==========  ==========  ==========  ===========
+Figure                           tt          ss_hot      ff_cold     Row
+===============================  ==========  ==========  ==========  ===========
+dnl_worst_lsb, code 511 (LSB)    0.0060      0.0055      0.0065      0.5
+inl_worst_lsb, code 512 (LSB)    0.0032      0.0029      0.0034      1.0
+sndr_db (dB)                     60.87       60.87       60.86       55.94
+===============================  ==========  ==========  ==========  ===========
+
+Without mismatch the only error is the carry of the extracted weights, a few
+thousandths of an LSB at codes 511 and 512. Over the 40 samples at tt the worst
+\|DNL\| is 0.254 LSB, the worst \|INL\| 0.200 LSB and the least SNDR 60.50 dB,
+all three in sample 13.
+
+``make mc500`` ran the bench over 500 samples at tt, and
+``doc/mc500.rst`` holds its table with the histograms in ``doc/mc500.svg``. The
+worst \|DNL\| of the 500 is 0.287 LSB, which leaves 0.213 LSB of margin, so the
+unit stays at 2.4 um. The worst \|INL\| is 0.203 LSB and the least SNDR 60.50 dB.
+At codes 511 and 512 the DNL spreads by 0.0768 and 0.0784 LSB, against
+0.0815 and 0.0818 LSB from ``taucap.sizing.split_carry_dnl_sigma``, the
+junction-split figure that the sizing now carries beside the conventional
+0.094 LSB. Both ratios (0.94 and 0.96) are within two standard errors of the
+sigma of 500 samples (3.2 %). The wiring share of each pair's weight, about
+1.6 % (4.584 fF against half of the 9.024 fF unit), carries no mismatch and
+explains part of it.
+
+Every MIM instance of the extracted netlist draws its own value. The kit's
+``cap_cmim`` scales each instance by agauss(1, 0.01) over the square root of
+its area, 0.417 % for the 2.4 um unit, and a series pair divides that by the
+square root of two, 0.295 %. Over the 500 samples the shares of B0 and B1, one
+pair each, spread by 0.268 % and 0.291 %, and B2 and B3 (2 and 4 pairs) by
+0.194 % and 0.145 % against 0.208 % and 0.147 %. Had the two units of a pair
+drawn one value, the one-pair bits would spread by 0.417 %. The first 40 of the
+500 samples are the draws of the CI run (sample 13 gives the same 0.254 LSB),
+and over them B0 and B1 spread by 0.254 % and 0.327 %, inside the 11 %
+standard error of a sigma from 40 samples.
+
+Faults of the linearity
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``msb_short`` draws the B10 pair at the far end of the lowest B10 run as an
+edge dummy and netlists one dummy MIM in its place, so C10A and C10B are each
+one unit short. By hand it gives codes 511 and 512 -0.4995 LSB, and the array's
+own carry of +0.006 LSB at code 511 brings that to about -0.494 LSB, inside the
+row without mismatch. Over the 40 samples the worst \|DNL\| runs from 0.441 to
+0.642 LSB and 32 samples are outside 0.5 LSB, so ``spec:dnl_mc``
+catches it (review finding A1). ``c9_short`` does the same to a B9 pair at the
+far end of a run beside the right dummy column. ``c9_short_corners`` is caught
+by ``dnl_corners`` at 1.500 to 1.501 LSB, against +1.503 LSB at code 512 by hand
+(codes 255 and 767 go missing at -1.0 LSB).
+
+Transient crossing of two levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/crossing_tran.sp`` is the second simulation of the levels. On the
+extracted ``tc_dac`` with ideal switches, ``RESET`` is high with every plate at
+VSS and ``TOP`` at VCM, ``RESET`` falls, the plates follow VIN, ``TOP`` is
+released, and the array goes to the MSB test state (B10 floating, B9 at VREF,
+the rest at VSS). Then B10 is driven to VREF, which is the test of code bit 8
+after an MSB of 1 and gives level 768. ``TOP`` is linear in VIN, so two runs
+give each crossing of VCM by secant and a third and fourth run at the crossings
+give the residuals. ``make crossing`` runs it at tt beside the ``.ac`` bench,
+and ``python3 -m taucap.analysis.crossing`` compares the levels with the loop's.
+On the stand-in of ideal capacitors the deck lands within 1e-4 LSB of the hand
+levels (``tests/test_crossing.py``).
+
+The run of ``make crossing`` on the tree of commit a02b989 on 2026-12-25 gave:
+
+======  ===============  ===============  ==============  =============
+Code    Transient (V)    Loop (V)         Difference      Residual
+                                          (LSB)           (LSB)
+======  ===============  ===============  ==============  =============
+512     1.5002725        1.5000093        +0.090          +0.00002
+768     2.2501979        2.2500087        +0.065          -0.00000
+======  ===============  ===============  ==============  =============
+
+Both differences miss the 0.05 LSB that we set for this check. The cause is
+the reset nmos of every pair. With the reset devices replaced by ideal switches,
+in a side run of the first version of the deck that was not kept, the
+transient and the loop agreed within 0.0003 LSB at both levels. The drain junction of the off nmos puts about 0.21 fF on each inner
+node, and it falls by about 0.026 fF/V as the node rises. In the MSB test the inner nodes of B0 to
+B8 sit near (TOP + 0)/2 and those of B9 near (TOP + VREF)/2, so the pairs weigh
+a little differently from the small-signal weights taken at one bias, and the
+linear loop cannot show it. The figure is a systematic error of about 0.1 LSB
+at the major carries, which the transistor-level ``carry`` bench and its
+``carry_model`` row (0.1 LSB) will meet when ``tc_frontend`` exists. The first
+run of the deck held ``RESET`` high while the plates followed VIN, against the
+plan's order, and gave +0.12 and +0.30 LSB with a residual that grew with the
+length of the MSB test: the inner nodes of B0 to B8 went about 0.28 V below VSS
+and the reset devices leaked.
 
 Areas
 ~~~~~
@@ -430,6 +574,13 @@ the plan is not drawn yet.
 
 The top-plate parasitic of the extracted array is large (see Results of the
 full array), and a smaller Metal4 plane under the inner-node plate is the first
-thing to try. The transient check of the weights (Transient check of the
+thing to try.
+
+The transient crossing of levels 512 and 768 misses the 0.05 LSB agreement with
+the loop by 0.090 and 0.065 LSB, because the junction of each reset device
+bends the weights with the inner node's voltage (Transient crossing of two
+levels). The loop's figures leave that out, and the ``carry`` bench must hold
+it at transistor level. The rows ``dnl`` and ``inl`` and the fault ``c9_short``
+stay pending with 'tool:' reasons, and their stand-in rows hold. The transient check of the weights (Transient check of the
 weights) runs outside CI; ``make tran`` must be run again by hand after a change
 to the array.

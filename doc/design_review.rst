@@ -225,9 +225,13 @@ full array.
      - blocks a fault
      - Keep the fault as specified and list it as a miss with its figure if it
        is not caught; add ``c9_short``.
-     - The next issue (the junction-split loop on the extracted array), which
-       adds both faults. This issue keeps the carry error small through E1 and
-       A3.
+     - The faults ``msb_short`` (caught by ``spec:dnl_mc``, 32 of 40
+       samples outside 0.5 LSB, up to 0.642 LSB) and ``c9_short_corners``
+       (caught by ``dnl_corners`` at 1.500 to 1.501 LSB) in
+       ``signoff/frontend.toml``. ``c9_short`` on ``spec:dnl`` stays pending
+       with a 'tool:' reason, because signoff refuses that row on ``tc_dac``.
+       Without mismatch ``msb_short`` sits at about -0.494 LSB, inside the row
+       (design notes, Faults of the linearity).
    * - A2
      - The Monte Carlo and its fault overrun the 2-core budget with a 45 s
        transient a sample.
@@ -237,8 +241,8 @@ full array.
      - ``benches/linearity.sp`` (about 16 s a run with KLU), the times in
        the CI budget, and ``make tran`` outside CI (about 31 minutes a corner),
        whose shares agree with the ``.ac`` ones within 0.0012 LSB at the three
-       corners (design notes, Transient check of the weights). The Monte
-       Carlo's DNL and its fault come in the next issue.
+       corners (design notes, Transient check of the weights). The CI budget
+       gives the times with the 40-sample Monte Carlo and its fault.
    * - A3
      - Whole-row placement gave C10 92 of the 124 cells beside the dummy ring
        against a share of 62, and loaded the gradients onto it.
@@ -246,5 +250,7 @@ full array.
      - Placement by half-row runs from an annealing search, with the edge cells
        and the second moments of every bit in proportion.
      - ``test_spread_in_proportion`` in ``tests/test_dac.py`` (4 cells on the
-       edge, 10 cells on each moment); the DNL that it buys comes in the next
-       issue.
+       edge, 10 cells on each moment). Without mismatch the worst \|DNL\| is
+       0.0060 LSB at tt, and over the 500 samples of ``make mc500`` the DNL of
+       codes 511 and 512 spreads as the hand sigma of independent pairs
+       (``doc/mc500.rst``).

@@ -27,7 +27,7 @@ def folder(tmp_path, errors):
 
 
 def test_limits_are_the_specification():
-    assert mc.limits() == BOUNDS
+    assert mc.limits() == dict(BOUNDS, samples=40)
 
 
 @pytest.mark.parametrize("errors", [[0.2, 0.1], [0.1, 0.2]])

@@ -23,7 +23,8 @@ def limits(path=LIMITS):
     """max of dnl_mc and inl_mc and min of enob from the specification."""
     try:
         rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
-        return {"dnl": rows["dnl_mc"]["max"], "inl": rows["inl_mc"]["max"], "sndr": rows["enob"]["min"]}
+        return {"dnl": rows["dnl_mc"]["max"], "inl": rows["inl_mc"]["max"], "sndr": rows["enob"]["min"],
+                "samples": rows["dnl_mc"]["samples"]}
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise MonteCarloError(f"{path}: no dnl_mc, inl_mc and enob limits ({error})") from None
 
@@ -72,7 +73,7 @@ def summary(results, bounds):
     """Rows of (name, mean, sigma, worst, limit, margin); the worst is the largest for a max
     and the least for a min, and the margin is how far it stays inside the limit."""
     rows = []
-    for key, name, unit in (("dnl", "worst |DNL|", "LSB"), ("inl", "worst |INL|", "LSB"), ("sndr", "SNDR", "dB")):
+    for key, name, unit in (("dnl", r"worst \|DNL\|", "LSB"), ("inl", r"worst \|INL\|", "LSB"), ("sndr", "SNDR", "dB")):
         values = [result[key] for result in results]
         if key == "sndr":
             worst, margin = min(values), min(values) - bounds[key]
@@ -90,18 +91,23 @@ def carry_rows(results, hand):
     return rows
 
 
-def share_rows(results, unit_sigma):
-    """Relative spread of the shares of B0 to B3 (1, 1, 2 and 4 pairs) against the hand figure,
-    the unit's sigma over sqrt(2) for a series pair and over sqrt(pairs) more for a bit."""
+def spread(results, bit):
+    values = [result["shares"][bit] for result in results]
+    return statistics.stdev(values) / statistics.fmean(values)
+
+
+def share_rows(results, unit_sigma, first):
+    """Relative spread of the shares of B0 to B3 (1, 1, 2 and 4 pairs) over every sample and
+    over the first samples alone, against the hand figure: the unit's sigma over sqrt(2) for a
+    series pair and over sqrt(pairs) more for a bit."""
     rows = []
     for bit, pairs in enumerate((1, 1, 2, 4)):
-        values = [result["shares"][bit] for result in results]
-        spread = statistics.stdev(values) / statistics.fmean(values)
-        rows.append((bit, pairs, spread, unit_sigma / math.sqrt(2 * pairs)))
+        rows.append((bit, pairs, spread(results, bit), spread(results[:first], bit),
+                     unit_sigma / math.sqrt(2 * pairs)))
     return rows
 
 
-def table_text(run, count, rows, carries, shares):
+def table_text(run, count, rows, carries, shares, first):
     lines = [
         f"Monte Carlo of the linearity bench, {count} samples at tt",
         "=" * len(f"Monte Carlo of the linearity bench, {count} samples at tt"),
@@ -144,7 +150,8 @@ def table_text(run, count, rows, carries, shares):
         "",
         "Spread of the smallest bits' shares of the driven set, against the unit's",
         "mismatch from the kit over sqrt(2) for a series pair and over the square root",
-        "of the bit's pairs. It holds only if every MIM instance draws its own value:",
+        "of the bit's pairs. It holds only if every MIM instance draws its own value.",
+        f"The first {first} samples are the draws of the specification's Monte Carlo rows:",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -152,10 +159,12 @@ def table_text(run, count, rows, carries, shares):
         "   * - Bit",
         "     - Pairs",
         "     - Spread (%)",
+        f"     - First {first} (%)",
         "     - Hand (%)",
     ]
-    for bit, pairs, spread, hand in shares:
-        lines += [f"   * - B{bit}", f"     - {pairs}", f"     - {spread * 100:.3f}", f"     - {hand * 100:.3f}"]
+    for bit, pairs, every, early, hand in shares:
+        lines += [f"   * - B{bit}", f"     - {pairs}", f"     - {every * 100:.3f}", f"     - {early * 100:.3f}",
+                  f"     - {hand * 100:.3f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -211,8 +220,9 @@ def main(argv=None):
         print(f"mc: {error}", file=sys.stderr)
         return 1
     rows = summary(results, bounds)
+    first = min(bounds["samples"], len(results))
     text = table_text(args.run, len(results), rows, carry_rows(results, sizing.split_carry_dnl_sigma()),
-                      share_rows(results, sizing.unit_mismatch()))
+                      share_rows(results, sizing.unit_mismatch(), first), first)
     print(text, end="")
     if args.table:
         args.table.write_text(text)

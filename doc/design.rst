@@ -508,7 +508,8 @@ Faults of the linearity
 edge dummy and netlists one dummy MIM in its place, so C10A and C10B are each
 one unit short. By hand it gives codes 511 and 512 -0.4995 LSB, and the array's
 own carry of +0.006 LSB at code 511 brings that to about -0.494 LSB, inside the
-row without mismatch. Over the 40 samples the worst \|DNL\| runs from 0.441 to
+row without mismatch. In the CI run on a02b989 named above, the worst \|DNL\|
+of its 40 samples runs from 0.441 to
 0.642 LSB and 32 samples are outside 0.5 LSB, so ``spec:dnl_mc``
 catches it (review finding A1). ``c9_short`` does the same to a B9 pair at the
 far end of a run beside the right dummy column. ``c9_short_corners`` is caught

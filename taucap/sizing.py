@@ -177,10 +177,12 @@ def split_carry_dnl_sigma(kit=KIT):
 
     Every pair draws its own error, unit mismatch / sqrt(2) for two units in series,
     so a bit of n pairs moves by sqrt(n) of that. Each bit's share is the slope of
-    carry_dnl against its weight, taken numerically. By hand the MSB test gives B9
-    1.5 times its weight and the bits below -0.5 times, so code 511 comes out at
-    sqrt(0.25 x 256 + 2.25 x 255 + 0.25 + 0.25 x 512) = 27.7 pair sigmas and code
-    512, where B1 also counts once more, at 27.7 too."""
+    carry_dnl against its weight, taken numerically. By hand an error of one pair
+    moves the DNL of code 511 by +0.5 LSB in B9 and B10, by -1.5 LSB in B1 to B8 and
+    by -0.5 LSB in B0, so code 511 comes out at
+    sqrt(0.25 x 256 + 2.25 x 255 + 0.25 + 0.25 x 512) = 27.7 pair sigmas. For code
+    512 the shares are -1.5 in B9, +1.5 in B1 and +0.5 in every other bit, which
+    gives sqrt(2.25 x 256 + 2.25 + 0.25 x 255 + 0.25 x 512) = 27.7 too."""
     pair = unit_mismatch(kit=kit) / math.sqrt(2)
     counts = [1] + [2 ** bit for bit in range(BITS)]
     nominal = carry_dnl(counts)

@@ -1,4 +1,6 @@
 """The Monte Carlo summary against hand-made sample folders."""
+import re
+
 import pytest
 
 from taucap.analysis import mc
@@ -18,11 +20,13 @@ def log_text(b9_floating=256.0):
 
 def folder(tmp_path, errors):
     """One sample per error of B9's floating weight, in pairs; level 512 then moves by
-    512 e / (512 + e) LSB, which is the worst DNL and INL of that sample."""
+    512 e / (512 + e) LSB, which is the worst DNL and INL of that sample. Each deck
+    carries its sample's seed as signoff writes it."""
     for number, error in enumerate(errors, 1):
         sample = tmp_path / f"tt_sample_{number}"
         sample.mkdir(parents=True)
         (sample / "run.log").write_text(log_text(256 + error))
+        (sample / "run.sp").write_text(f"* run at tt\n.option seed={number} \n.temp 27\n")
     return tmp_path
 
 
@@ -87,3 +91,45 @@ def test_garbled_log_fails(tmp_path):
 
 def test_one_sample_gives_no_sigma(tmp_path):
     assert mc.main([str(folder(tmp_path, [0.1])), "--samples", "1", "--run", "test"]) == 1
+
+
+def test_samples_draw_their_own_noise(tmp_path):
+    # equal weights in both samples, so only the noise record can tell them apart
+    runs = folder(tmp_path, [0.1, 0.1])
+    results = mc.collect(mc.sample_logs(runs, 2), 3.0)
+    again = mc.collect(mc.sample_logs(runs, 2), 3.0)
+    assert results[0]["sndr"] != results[1]["sndr"]
+    assert [result["sndr"] for result in results] == [result["sndr"] for result in again]
+
+
+def test_sample_sndr_is_the_post_scripts(tmp_path):
+    from taucap.analysis import weights
+    runs = folder(tmp_path, [0.1, 0.2])
+    results = mc.collect(mc.sample_logs(runs, 2), 3.0)
+    for number, result in enumerate(results, 1):
+        values = weights.read_log((runs / f"tt_sample_{number}" / "run.log").read_text())
+        assert result["sndr"] == weights.figures(values, 3.0, seed=number)["sndr_db"]
+
+
+@pytest.mark.parametrize("deck", [None, "* run at tt\n.temp 27\n", ".option seed=x1\n",
+                                  ".option seed=1\n.option seed=2\n"])
+def test_sample_without_a_readable_seed_fails(tmp_path, deck):
+    runs = folder(tmp_path, [0.1, 0.2])
+    path = runs / "tt_sample_2" / "run.sp"
+    if deck is None:
+        path.unlink()
+    else:
+        path.write_text(deck)
+    with pytest.raises(mc.MonteCarloError, match="seed"):
+        mc.collect(mc.sample_logs(runs, 2), 3.0)
+
+
+def test_histogram_shows_a_value_past_the_limit_beyond_its_line():
+    # worst DNL 0.1 and 0.8 against a limit of 0.5: the 0.8 bar lies right of the red line
+    results = [{"dnl": 0.1, "inl": 0.1}, {"dnl": 0.8, "inl": 0.1}]
+    svg = mc.histogram_svg(results, BOUNDS, "test")
+    limit_x = float(re.search(r'<line x1="([0-9.]+)"[^>]*stroke="red"', svg)[1])
+    # the DNL panel is the left one, 340 wide
+    bars = sorted(x for x in map(float, re.findall(r'<rect x="([0-9.]+)"', svg)) if x < 340)
+    assert len(bars) == 2
+    assert bars[0] < limit_x < bars[1]

@@ -27,7 +27,8 @@ def test_share_per_cell():
     assert rows[0] == pytest.approx(4.0) and rows[9] == pytest.approx(44.0)
 
 
-@pytest.mark.parametrize("text", ["* nothing\n", "C1 B0 VSS\n", "C1 B0 VSS 2x\n"])
+@pytest.mark.parametrize("text", ["* nothing\n", "C1 B0 VSS\n", "C1 B0 VSS 2x\n", "C1 B0 VSS nan\n",
+                                  "C2 B1 VSS -3f\n", "C3 B2 VSS inf\n"])
 def test_garbled_netlist_fails(text):
     with pytest.raises(net_caps.NetlistError):
         net_caps.wiring(text)

@@ -1,4 +1,6 @@
 """LU.b check on small drawn cases: just inside and just past the limit, and bad inputs."""
+import math
+
 import klayout.db as db
 import pytest
 
@@ -35,6 +37,31 @@ def test_limit_edge(tmp_path, distance, passes):
     layout = layout_with([(1.0 + distance - 0.5, 0, 1.0 + distance, 0.5)])
     ok, line = rule_lub.check_file(write(tmp_path, layout))
     assert ok is passes, line
+
+
+def test_box_on_the_diagonal_beyond_the_limit_fails(tmp_path):
+    # nearest corners (1, 1) and (19, 19) are 18 sqrt(2) = 25.46 um apart
+    ok, line = rule_lub.check_file(write(tmp_path, layout_with([(19, 19, 19.5, 19.5)])))
+    assert not ok, line
+
+
+@pytest.mark.parametrize("distance, passes", [(19.95, True), (20.05, False)])
+def test_limit_on_the_diagonal(tmp_path, distance, passes):
+    # the N+ box's far corner lies `distance` from the tie's corner (1, 1) at 45 degrees
+    corner = 1.0 + round(distance / math.sqrt(2), 3)
+    layout = layout_with([(corner - 0.5, corner - 0.5, corner, corner)])
+    ok, line = rule_lub.check_file(write(tmp_path, layout))
+    assert ok is passes, line
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_first_bad_piece_is_named_by_a_point_on_it(tmp_path, order):
+    # The centre of the box around both pieces, (20.5, 20.5), holds no N+ active.
+    pieces = [(30, 0, 31, 1), (10, 40, 11, 41)]
+    layout = layout_with(pieces if order == 0 else pieces[::-1])
+    ok, line = rule_lub.check_file(write(tmp_path, layout))
+    assert not ok and "2 pieces" in line
+    assert "first at (10.00, 40.00)" in line, line
 
 
 def test_measured_from_tie_activ_not_its_psd(tmp_path):

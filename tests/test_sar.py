@@ -146,12 +146,26 @@ def test_worst_code_in_both_orders(first, second, dnl_code, inl_code):
     assert (code, value) == (inl_code, pytest.approx(-0.6, abs=1e-9))
 
 
+@pytest.mark.parametrize("raised", [511, 512])
+def test_a_tie_goes_to_the_lower_code(raised):
+    # |DNL| equal but for 1e-16 at either code, as rounding leaves them
+    dnl = {511: 0.192, 512: -0.192}
+    dnl[raised] += math.copysign(1e-16, dnl[raised])
+    result = sar.Linearity(dnl=dnl, inl={}, lsb=1.0)
+    assert result.worst(result.dnl) == (511, dnl[511])
+
+
+def test_a_larger_value_by_more_than_the_tie_wins():
+    result = sar.Linearity(dnl={511: 0.192, 512: -0.192 - 2e-9}, inl={}, lsb=1.0)
+    assert result.worst(result.dnl)[0] == 512
+
+
 def test_sndr_of_ideal_weights():
     # 10 bits less 1 dB: 6.02 x 10 + 1.76 - 1 = 60.96 dB; 120 uV against the LSB's
     # 846 uV of quantisation noise takes off about 0.09 dB
     transitions = sar.levels(IDEAL, IDEAL[:10], VREF)
-    assert sar.sndr_db(transitions, VREF, 0) == pytest.approx(60.96, abs=0.05)
-    assert sar.sndr_db(transitions, VREF, 120e-6) == pytest.approx(60.87, abs=0.05)
+    assert sar.sndr_db(transitions, VREF, 0, seed=1) == pytest.approx(60.96, abs=0.05)
+    assert sar.sndr_db(transitions, VREF, 120e-6, seed=1) == pytest.approx(60.87, abs=0.05)
 
 
 def test_sndr_with_large_noise_by_hand():
@@ -161,17 +175,26 @@ def test_sndr_with_large_noise_by_hand():
     transitions = sar.levels(IDEAL, IDEAL[:10], VREF)
     amplitude = VREF / 2 * 10 ** (-1 / 20)
     hand = 20 * math.log10(amplitude / math.sqrt(2) / math.sqrt(0.010 ** 2 + (VREF / 1024) ** 2 / 12))
-    assert sar.sndr_db(transitions, VREF, 0.010) == pytest.approx(hand, abs=0.2)
+    assert sar.sndr_db(transitions, VREF, 0.010, seed=1) == pytest.approx(hand, abs=0.2)
 
 
 def test_sndr_just_below_the_enob_row():
     transitions = sar.levels(IDEAL, IDEAL[:10], VREF)
-    assert sar.sndr_db(transitions, VREF, 1.30e-3) < 55.94
+    assert sar.sndr_db(transitions, VREF, 1.30e-3, seed=1) < 55.94
 
 
 def test_sndr_is_repeatable_with_its_seed():
     transitions = sar.levels(IDEAL, IDEAL[:10], VREF)
     assert sar.sndr_db(transitions, VREF, 120e-6, seed=1) == sar.sndr_db(transitions, VREF, 120e-6, seed=1)
+
+
+def test_noise_record_follows_its_seed():
+    first, again, second = (sar.noise_record(seed, 4096, 120e-6) for seed in (7, 7, 8))
+    assert first == again
+    assert first != second
+    assert len(first) == 4096
+    # the rms of 4096 draws is within a few percent of the one asked for
+    assert math.sqrt(sum(value ** 2 for value in first) / 4096) == pytest.approx(120e-6, rel=0.05)
 
 
 @pytest.mark.parametrize("driven, floating", [
@@ -200,7 +223,7 @@ def test_wrong_number_of_levels_fails():
     with pytest.raises(sar.LoopError):
         sar.linearity(transitions[:1000])
     with pytest.raises(sar.LoopError):
-        sar.sndr_db(transitions[:-1], VREF, 120e-6)
+        sar.sndr_db(transitions[:-1], VREF, 120e-6, seed=1)
 
 
 def test_levels_that_do_not_rise_fail():

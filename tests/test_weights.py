@@ -37,7 +37,7 @@ def test_standin_weights_by_hand(tmp_path):
 
 def test_standin_figures_by_hand(tmp_path):
     _, _, log = bench(tmp_path)
-    result = weights.figures(weights.read_log(log.read_text()), 3.0)
+    result = weights.figures(weights.read_log(log.read_text()), 3.0, seed=1)
     assert result["msb_threshold_error_lsb"] == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
     assert result["b10_coupling_ff"] == pytest.approx(HAND_COUPLING_FF, rel=1e-4)
     # The driven set is binary (5 fF a unit), so only the MSB threshold moves: the
@@ -54,14 +54,14 @@ def test_standin_figures_by_hand(tmp_path):
 @pytest.mark.parametrize("c9, c3", [("0", "1.1f"), ("1.1f", "0")])
 def test_coupling_just_past_the_row(tmp_path, c9, c3):
     _, _, log = bench(tmp_path, params=f".param vcm=1.5\n.param c9={c9} c3={c3}")
-    result = weights.figures(weights.read_log(log.read_text()), 3.0)
+    result = weights.figures(weights.read_log(log.read_text()), 3.0, seed=1)
     assert result["b10_coupling_ff"] == pytest.approx(1.1, rel=1e-4)
     assert result["b10_coupling_ff"] > 1.0
 
 
 def test_no_coupling_gives_zero(tmp_path):
     _, _, log = bench(tmp_path, params=".param vcm=1.5\n.param c9=0 c3=0")
-    result = weights.figures(weights.read_log(log.read_text()), 3.0)
+    result = weights.figures(weights.read_log(log.read_text()), 3.0, seed=1)
     assert abs(result["b10_coupling_ff"]) < 1e-4
     assert abs(result["msb_threshold_error_lsb"]) < 1e-4
 
@@ -106,11 +106,11 @@ def test_negative_weight_fails():
     values["top_total"] = 50.0
     values["floating7"] = -1.0
     with pytest.raises(weights.WeightError, match="floating7"):
-        weights.figures(values, 3.0)
+        weights.figures(values, 3.0, seed=1)
 
 
 def test_main_fails_without_a_log(tmp_path, capsys):
-    assert weights.main([str(tmp_path / "run.log"), "--vref", "3.0"]) == 1
+    assert weights.main([str(tmp_path / "run.log"), "--vref", "3.0", "--seed", "1"]) == 1
     assert "no such log" in capsys.readouterr().err
 
 
@@ -135,6 +135,7 @@ def test_top_parasitic_without_a_log_fails(tmp_path):
 def test_main_prints_the_loop_figures(tmp_path, capsys, monkeypatch):
     _, _, log = bench(tmp_path)
     monkeypatch.setenv("SIGNOFF_VREF", "3.0")
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
     assert weights.main([str(log)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_worst_lsb"]) == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
@@ -145,6 +146,7 @@ def test_main_prints_the_loop_figures(tmp_path, capsys, monkeypatch):
                                         (None, ["--vref", "nan"])])
 def test_main_fails_without_a_readable_vref(tmp_path, capsys, monkeypatch, env, argv):
     _, _, log = bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
     monkeypatch.delenv("SIGNOFF_VREF", raising=False)
     if env is not None:
         monkeypatch.setenv("SIGNOFF_VREF", env)
@@ -155,4 +157,34 @@ def test_main_fails_without_a_readable_vref(tmp_path, capsys, monkeypatch, env, 
 def test_vref_on_the_command_line_wins(tmp_path, capsys, monkeypatch):
     _, _, log = bench(tmp_path)
     monkeypatch.setenv("SIGNOFF_VREF", "garbled")
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
     assert weights.main(["--vref", "3.0", str(log)]) == 0
+
+
+@pytest.mark.parametrize("env, argv", [(None, []), ("", []), ("x", []), ("-1", []), ("1.5", []), (None, ["--seed"]),
+                                        (None, ["--seed", "two"])])
+def test_main_fails_without_a_readable_seed(tmp_path, capsys, monkeypatch, env, argv):
+    _, _, log = bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    if env is not None:
+        monkeypatch.setenv("SIGNOFF_SEED", env)
+    assert weights.main([str(log)] + argv) == 2
+    assert "seed" in capsys.readouterr().err
+
+
+def test_seed_on_the_command_line_wins(tmp_path, capsys, monkeypatch):
+    _, _, log = bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
+    monkeypatch.setenv("SIGNOFF_SEED", "garbled")
+    assert weights.main(["--seed", "4", str(log)]) == 0
+
+
+def test_each_sample_seed_draws_its_own_noise(tmp_path):
+    # Monte Carlo samples differ in seed, and each must add its own noise record
+    # to the sine; the same sample run twice must give the same SNDR.
+    _, _, log = bench(tmp_path)
+    values = weights.read_log(log.read_text())
+    first, again, second = (weights.figures(values, 3.0, seed=seed)["sndr_db"] for seed in (1, 1, 2))
+    assert first == again
+    assert first != second

@@ -9,10 +9,11 @@ from pathlib import Path
 
 from taucap import sizing
 from taucap.analysis import sar
-from taucap.analysis.weights import BITS, NOISE_RMS, NOISE_SEED, WeightError, read_log
+from taucap.analysis.weights import BITS, NOISE_RMS, WeightError, read_log
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "frontend.limits.toml"
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\S*)", re.I | re.M)
 
 
 class MonteCarloError(RuntimeError):
@@ -46,8 +47,22 @@ def sample_logs(folder, samples):
     return [found[number] for number in wanted]
 
 
-def sample_figures(values, vref):
-    """Worst |DNL|, worst |INL|, DNL of codes 511 and 512 and SNDR of one sample's weights."""
+def deck_seed(path):
+    """The seed that signoff gave one run, from the .option seed line of its deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MonteCarloError(f"{path}: no deck, so no seed for the sample's noise")
+    found = SEED.findall(path.read_text(errors="replace"))
+    if len(found) != 1 or not re.fullmatch(r"[0-9]+", found[0]):
+        raise MonteCarloError(f"{path}: no single whole-number .option seed line ({found})")
+    return int(found[0])
+
+
+def sample_figures(values, vref, seed):
+    """Worst |DNL|, worst |INL|, DNL of codes 511 and 512 and SNDR of one sample's weights.
+
+    The noise of the SNDR is drawn from the sample's own seed, as the post script
+    of the bench draws it, so each sample's figure is the one that signoff judged."""
     driven = [values[f"driven{k}"] for k in range(BITS + 1)]
     floating = [values[f"floating{k}"] for k in range(BITS)]
     transitions = sar.levels(driven, floating, vref)
@@ -56,14 +71,15 @@ def sample_figures(values, vref):
     return {"dnl": abs(table.worst(table.dnl)[1]), "inl": abs(table.worst(table.inl)[1]),
             "dnl511": table.dnl[511], "dnl512": table.dnl[512],
             "shares": [weight / total for weight in driven[:4]],
-            "sndr": sar.sndr_db(transitions, vref, NOISE_RMS, seed=NOISE_SEED)}
+            "sndr": sar.sndr_db(transitions, vref, NOISE_RMS, seed=seed)}
 
 
 def collect(logs, vref):
     results = []
     for log in logs:
+        seed = deck_seed(log.parent / "run.sp")
         try:
-            results.append(sample_figures(read_log(log.read_text(errors="replace"), source=str(log)), vref))
+            results.append(sample_figures(read_log(log.read_text(errors="replace"), source=str(log)), vref, seed))
         except (WeightError, sar.LoopError) as error:
             raise MonteCarloError(f"{log}: {error}") from None
     return results
@@ -169,7 +185,10 @@ def table_text(run, count, rows, carries, shares, first):
 
 
 def histogram_svg(results, bounds, run, bins=25):
-    """Two histograms side by side, worst |DNL| and worst |INL|, each with its limit marked."""
+    """Two histograms side by side, worst |DNL| and worst |INL|, each with its limit marked.
+
+    The axis runs to the larger of the limit and the worst value, so a value past
+    the limit is drawn right of the limit's line."""
     width, height, pad = 340, 220, 40
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{2 * width}" height="{height + 45}" '
              f'font-family="sans-serif" font-size="11">',
@@ -178,7 +197,8 @@ def histogram_svg(results, bounds, run, bins=25):
              f'<text x="10" y="{height + 34}" font-size="9">{run}</text>']
     for panel, (key, name) in enumerate((("dnl", "worst |DNL| (LSB)"), ("inl", "worst |INL| (LSB)"))):
         values = [result[key] for result in results]
-        top = bounds[key]
+        limit = bounds[key]
+        top = max(limit, max(values))
         counts = [0] * bins
         for value in values:
             counts[min(int(value / top * bins), bins - 1)] += 1
@@ -192,11 +212,12 @@ def histogram_svg(results, bounds, run, bins=25):
                 parts.append(f'<rect x="{x0 + index * bar:.1f}" y="{y0 - h:.1f}" width="{bar - 1:.1f}" '
                              f'height="{h:.1f}" fill="#4a7ab5"/>')
         parts.append(f'<line x1="{x0}" y1="{y0}" x2="{x0 + plot_w}" y2="{y0}" stroke="black"/>')
-        parts.append(f'<line x1="{x0 + plot_w}" y1="{y0}" x2="{x0 + plot_w}" y2="{y0 - plot_h}" stroke="red"/>')
+        limit_x = x0 + plot_w * limit / top
+        parts.append(f'<line x1="{limit_x:.1f}" y1="{y0}" x2="{limit_x:.1f}" y2="{y0 - plot_h}" stroke="red"/>')
         for tick in range(5):
             x = x0 + plot_w * tick / 4
-            parts.append(f'<text x="{x:.1f}" y="{y0 + 14}" text-anchor="middle">{top * tick / 4:g}</text>')
-        parts.append(f'<text x="{x0}" y="{y0 - plot_h - 8}">{name}, limit {top:g} in red, '
+            parts.append(f'<text x="{x:.1f}" y="{y0 + 14}" text-anchor="middle">{top * tick / 4:.3g}</text>')
+        parts.append(f'<text x="{x0}" y="{y0 - plot_h - 8}">{name}, limit {limit:g} in red, '
                      f'tallest bar {tallest}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"

@@ -1,5 +1,6 @@
 """Wiring capacitance of each bottom-plate net in an extracted tc_dac netlist."""
 import argparse
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -14,7 +15,7 @@ class NetlistError(RuntimeError):
     """The extracted netlist cannot be read."""
 
 
-def _value(word):
+def _number(word):
     try:
         return float(word)
     except ValueError:
@@ -24,7 +25,14 @@ def _value(word):
             return float(word[:-1]) * UNITS[word[-1].lower()]
         except ValueError:
             pass
-    raise NetlistError(f"{word!r} is not a capacitance")
+    return math.nan
+
+
+def _value(word):
+    value = _number(word)
+    if not math.isfinite(value) or value < 0:
+        raise NetlistError(f"{word!r} is not a capacitance")
+    return value
 
 
 def wiring(text):

@@ -19,6 +19,8 @@ from dataclasses import dataclass
 
 BITS = 10
 CODES = 2 ** BITS
+# magnitudes this close count as equal when the worst code is picked
+TIE_LSB = 1e-9
 
 
 class LoopError(ValueError):
@@ -88,8 +90,13 @@ class Linearity:
     lsb: float
 
     def worst(self, table):
-        """(code, value) of the largest magnitude; the lowest code wins a tie."""
-        code = max(table, key=lambda k: (abs(table[k]), -k))
+        """(code, value) of the largest magnitude; the lowest code wins a tie.
+
+        Magnitudes within TIE_LSB of the largest tie, since a carry error that
+        widens one code and narrows the next by the same amount gives two
+        magnitudes that differ only by rounding."""
+        largest = max(abs(value) for value in table.values())
+        code = min(k for k, value in table.items() if abs(value) >= largest - TIE_LSB)
         return code, table[code]
 
 
@@ -122,22 +129,28 @@ def quantise(vin, transitions):
     return low
 
 
-def sndr_db(transitions, vref, noise_rms, seed=1, points=4096, cycles=1021, backoff_db=1.0):
+def noise_record(seed, points, noise_rms):
+    """Gaussian input noise in volts, one value a sample, drawn from random.Random(seed)."""
+    draw = random.Random(seed)
+    return [draw.gauss(0, noise_rms) for _ in range(points)]
+
+
+def sndr_db(transitions, vref, noise_rms, seed, points=4096, cycles=1021, backoff_db=1.0):
     """SNDR in dB of a coherent sine, full scale less backoff_db, with Gaussian input noise.
 
     The sine spans 0 to VREF less the backoff about VREF/2, and runs cycles periods
     in points samples (1021 is prime, so every sample falls at its own phase). The
-    noise is drawn from random.Random(seed). The codes' mean goes; the signal is the
-    power in the sine's bin, and all that is left is noise and distortion."""
+    noise is noise_record(seed), so a Monte Carlo sample passes its own seed. The
+    codes' mean goes; the signal is the power in the sine's bin, and all that is
+    left is noise and distortion."""
     if len(transitions) != CODES - 1:
         raise LoopError(f"{len(transitions)} levels given, {CODES - 1} needed")
     if math.gcd(points, cycles) != 1 or not 0 < cycles < points // 2:
         raise LoopError(f"{cycles} cycles in {points} points is not a coherent record")
-    draw = random.Random(seed)
     amplitude = vref / 2 * 10 ** (-backoff_db / 20)
     codes = []
-    for n in range(points):
-        vin = vref / 2 + amplitude * math.sin(2 * math.pi * cycles * n / points) + draw.gauss(0, noise_rms)
+    for n, noise in enumerate(noise_record(seed, points, noise_rms)):
+        vin = vref / 2 + amplitude * math.sin(2 * math.pi * cycles * n / points) + noise
         codes.append(quantise(vin, transitions))
     mean = sum(codes) / points
     power = sum((code - mean) ** 2 for code in codes) / points

@@ -13,7 +13,6 @@ NAMES = ([f"driven{k}" for k in range(BITS + 1)] + [f"floating{k}" for k in rang
          + ["c10_self", "w10_reverse", "top_total"])
 # the specification's input-referred noise (noise row), added to the sine of the enob row
 NOISE_RMS = 120e-6
-NOISE_SEED = 1
 
 
 class WeightError(RuntimeError):
@@ -42,13 +41,14 @@ def read_log(text, names=NAMES, source="log"):
     return values
 
 
-def figures(values, vref):
-    """The bench's figures from the weights in fF and VREF in volts.
+def figures(values, vref, seed):
+    """The bench's figures from the weights in fF, VREF in volts and the run's seed.
 
     dnl_worst_lsb and inl_worst_lsb are the largest magnitudes of the end-point
     DNL and INL of the junction-split loop (taucap.analysis.sar), with the codes
     where they fall and their signs in dnl_signed_lsb and inl_signed_lsb;
-    sndr_db is the loop's SNDR with the specification's 120 uV rms of input noise.
+    sndr_db is the loop's SNDR with the specification's 120 uV rms of input noise,
+    drawn from the seed so that every Monte Carlo sample has its own record.
 
     With B10 floating, the MSB test sets B9 against the sum of B0 to B9, so its
     threshold is VREF f9 / sum(f), and 1024 LSB span VREF. When B10 floats, a
@@ -72,18 +72,22 @@ def figures(values, vref):
     return {"msb_threshold_error_lsb": 2 ** BITS * (threshold - 0.5), "b10_coupling_ff": coupling,
             "dnl_worst_lsb": abs(dnl), "dnl_signed_lsb": dnl, "dnl_worst_code": dnl_code,
             "inl_worst_lsb": abs(inl), "inl_signed_lsb": inl, "inl_worst_code": inl_code,
-            "sndr_db": sar.sndr_db(transitions, vref, NOISE_RMS, seed=NOISE_SEED)}
+            "sndr_db": sar.sndr_db(transitions, vref, NOISE_RMS, seed=seed)}
+
+
+def _setting(argv, flag, variable):
+    """The word after flag in argv, taken out of it, or else the environment's variable, with its source."""
+    if flag in argv:
+        index = argv.index(flag)
+        words = argv[index + 1:index + 2]
+        del argv[index:index + 2]
+        return (words[0] if words else ""), flag
+    return os.environ.get(variable, ""), variable
 
 
 def reference(argv):
     """VREF in volts from --vref V in argv or from SIGNOFF_VREF, which signoff sets from the corner."""
-    if "--vref" in argv:
-        index = argv.index("--vref")
-        words = argv[index + 1:index + 2]
-        del argv[index:index + 2]
-        text, source = (words[0] if words else ""), "--vref"
-    else:
-        text, source = os.environ.get("SIGNOFF_VREF", ""), "SIGNOFF_VREF"
+    text, source = _setting(argv, "--vref", "SIGNOFF_VREF")
     try:
         vref = float(text)
     except ValueError:
@@ -93,10 +97,19 @@ def reference(argv):
     return vref
 
 
+def run_seed(argv):
+    """The run's seed from --seed N in argv or from SIGNOFF_SEED, which signoff sets for every run."""
+    text, source = _setting(argv, "--seed", "SIGNOFF_SEED")
+    if not re.fullmatch(r"[0-9]+", text):
+        raise WeightError(f"{source} gives no seed, a whole number: {text!r}")
+    return int(text)
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     try:
         vref = reference(argv)
+        seed = run_seed(argv)
     except WeightError as error:
         print(f"weights: {error}", file=sys.stderr)
         return 2
@@ -110,7 +123,7 @@ def main(argv=None):
     try:
         if not path.is_file():
             raise WeightError(f"{path}: no such log")
-        result = figures(read_log(path.read_text(errors="replace")), vref)
+        result = figures(read_log(path.read_text(errors="replace")), vref, seed)
     except (WeightError, sar.LoopError) as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1

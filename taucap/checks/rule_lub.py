@@ -1,5 +1,6 @@
 """LU.b: every N+ active in the p-substrate lies within 20 um of a substrate tie."""
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -7,6 +8,10 @@ import klayout.db as db
 
 from taucap import tech
 from taucap.checks import CheckError, read_layout
+
+
+# vertices of the polygon that stands in for the circle of reach
+SIDES = 128
 
 
 def _region(layout, cell, name):
@@ -21,9 +26,14 @@ def violations(layout, cell, limit=None):
     nwell = _region(layout, cell, "NWell")
     nplus = (activ - psd) - nwell
     ties = (activ & psd) - nwell
-    # Sizing in mode 2 cuts the corners of the reach, so a point it leaves out may
-    # still be within the limit on the diagonal; the check errs towards a failure.
-    reach = ties.sized(round(limit / layout.dbu), round(limit / layout.dbu), 2)
+    # The ties grow by a polygon inside the circle of the limit, one grid step
+    # smaller so that its snapped vertices stay inside too. Its reach falls short
+    # of the limit by at most 0.02 um between vertices, where the check may fail
+    # a shape that is in fact within the limit, never the reverse.
+    radius = limit / layout.dbu - 1
+    disc = db.Polygon([db.Point(math.floor(radius * math.cos(2 * math.pi * k / SIDES)),
+                                math.floor(radius * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
+    reach = ties.minkowski_sum(disc)
     return nplus - reach, nplus.count(), ties.count()
 
 
@@ -34,9 +44,10 @@ def check_file(path, limit=None):
     bad, nplus, ties = violations(layout, top, limit)
     if bad.is_empty():
         return True, f"pass {top.name}: {nplus} N+ active shapes, {ties} ties, none beyond {limit:g} um"
-    spot = bad.bbox().center()
+    first = min(bad.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+    spot = min(first.each_point_hull(), key=lambda point: (point.x, point.y))
     return False, (f"fail {top.name}: N+ active beyond {limit:g} um of a substrate tie, "
-                   f"{bad.count()} pieces, first near ({spot.x * layout.dbu:.2f}, {spot.y * layout.dbu:.2f})")
+                   f"{bad.count()} pieces, first at ({spot.x * layout.dbu:.2f}, {spot.y * layout.dbu:.2f})")
 
 
 def main(argv=None):

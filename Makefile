@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
 
-.PHONY: all test check signoff sizing netlists clean tran crossing mc500
+.PHONY: all test check signoff sizing netlists clean tran crossing crossing-ideal mc500
 
 all: $(GDS) $(NETLISTS)
 
@@ -70,27 +70,47 @@ tran: all
 	cat build/tran/result.txt; test -z "$$failed"
 
 # Levels of codes 512 and 768 from a transient of tc_dac at tt against the loop on
-# the .ac weights, outside CI like tran. VREF is the tt corner's.
-crossing: all
-	rm -rf build/crossing
-	mkdir -p build/crossing
+# the .ac weights, outside CI like tran. VREF is the tt corner's. The deck runs at
+# reltol 1e-4 and vntol 1e-7, and TOLERANCE=tight runs a copy of it at 1e-5 and
+# 1e-8 into its own folder, so that both runs can stand side by side.
+# crossing-ideal runs the same deck with every reset nmos of tc_dac replaced by
+# an ideal switch on RESET.
+TOLERANCE ?= normal
+TIGHT := $(filter tight,$(TOLERANCE))
+TOLERANCE_PAIR := $(if $(TIGHT),reltol=1e-5 vntol=1e-8,reltol=1e-4 vntol=1e-7)
+CROSSING_MINUTES := $(if $(TIGHT),180,60)
+
+# $(1) folder, $(2) the bench's key and value, $(3) the log that holds its figures
+define crossing_run
+	rm -rf $(1)
+	mkdir -p $(1)
+	sed 's/reltol=1e-4 vntol=1e-7/$(TOLERANCE_PAIR)/' benches/crossing_tran.sp > $(1)/crossing_tran.sp
+	grep -q '^\.option .*method=gear $(TOLERANCE_PAIR)$$' $(1)/crossing_tran.sp
 	printf '%s\n' 'include = "signoff/frontend.toml"' '' \
 	    '[[bench]]' 'name = "linearity_ac"' 'deck = "benches/linearity.sp"' '' \
-	    '[[bench]]' 'name = "crossing_tran"' 'deck = "benches/crossing_tran.sp"' 'minutes = 30' \
-	    > build/crossing/crossing.toml
-	$(SIGNOFF) sim build/crossing/crossing.toml crossing_tran --corner tt --samples 0 -j 1 \
-	    --out build/crossing/tran > build/crossing/tran.txt 2>&1 & \
-	$(SIGNOFF) sim build/crossing/crossing.toml linearity_ac --corner tt --samples 0 -j 1 \
-	    --out build/crossing/ac > build/crossing/ac.txt 2>&1 || failed=1; \
+	    '[[bench]]' 'name = "crossing_tran"' $(2) 'minutes = $(CROSSING_MINUTES)' \
+	    > $(1)/crossing.toml
+	$(SIGNOFF) sim $(1)/crossing.toml crossing_tran --corner tt --samples 0 -j 1 \
+	    --out $(1)/tran > $(1)/tran.txt 2>&1 & \
+	$(SIGNOFF) sim $(1)/crossing.toml linearity_ac --corner tt --samples 0 -j 1 \
+	    --out $(1)/ac > $(1)/ac.txt 2>&1 || failed=1; \
 	wait $$! || failed=1; \
-	cat build/crossing/ac.txt build/crossing/tran.txt; test -z "$$failed"
-	ac=build/crossing/ac/spec/linearity_ac/tt; tran=build/crossing/tran/spec/crossing_tran/tt; \
-	$(PYTHON) -m taucap.analysis.crossing --vref 3.0 $$ac/run.log $$tran/run.log \
-	    > build/crossing/result.txt || failed=1; \
-	printf '\nngspice run times: crossing_tran %d s, linearity_ac %d s\n' \
-	    $$(( $$(stat -c %Y $$tran/run.log) - $$(stat -c %Y $$tran/run.log.cmd) )) \
-	    $$(( $$(stat -c %Y $$ac/run.log) - $$(stat -c %Y $$ac/run.log.cmd) )) >> build/crossing/result.txt; \
-	cat build/crossing/result.txt; test -z "$$failed"
+	cat $(1)/ac.txt $(1)/tran.txt; test -z "$$failed"
+	ac=$(1)/ac/spec/linearity_ac/tt; tran=$(1)/tran/spec/crossing_tran/tt; \
+	$(PYTHON) -m taucap.analysis.crossing --vref 3.0 $$ac/run.log $$tran/$(3) \
+	    > $(1)/result.txt || failed=1; \
+	printf '\n%s\nngspice run times: crossing_tran %d s, linearity_ac %d s\n' '$(TOLERANCE_PAIR)' \
+	    $$(( $$(stat -c %Y $$tran/$(3)) - $$(stat -c %Y $$tran/$(3).cmd) )) \
+	    $$(( $$(stat -c %Y $$ac/run.log) - $$(stat -c %Y $$ac/run.log.cmd) )) >> $(1)/result.txt; \
+	cat $(1)/result.txt; test -z "$$failed"
+endef
+
+crossing: all
+	$(call crossing_run,build/crossing$(if $(TIGHT),_tight),'deck = "build/crossing$(if $(TIGHT),_tight)/crossing_tran.sp"',run.log)
+
+crossing-ideal: all
+	$(call crossing_run,build/crossing_ideal$(if $(TIGHT),_tight),'cell = "tc_dac"' \
+	    'command = "$(PYTHON) -m taucap.analysis.ideal_reset build/crossing_ideal$(if $(TIGHT),_tight)/crossing_tran.sp"',command.log)
 
 # The linearity bench over 500 mismatch samples at tt, outside CI. The table and
 # the histograms go to doc/, named after the run; MC_RUN names it there.

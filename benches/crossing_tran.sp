@@ -39,7 +39,11 @@ Vb10_hold b10_hold 0 pwl(0 1 {b10_open} 1 {b10_open + edge} 0 {b10_close} 0 {b10
 
 * With the trapezoidal rule TOP rings by 28 uV from step to step after B10's
 * switch closes, which is 0.02 LSB at the input, so we integrate with Gear.
-.option klu noinit method=gear
+* At ngspice's default reltol and vntol a floating TOP drifts by a few hundredths
+* of an LSB over a conversion, so both are set tenfold tighter here. make crossing
+* with TOLERANCE=tight rewrites this line to check that another tenfold moves
+* the levels by less than 0.01 LSB.
+.option klu noinit method=gear reltol=1e-4 vntol=1e-7
 
 .control
 set num_threads=1

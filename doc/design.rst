@@ -267,9 +267,15 @@ two layers down.
 ``taucap/checks/layout_check.py`` checks these rules on every built cell (``make
 check``): each guard ring's tap and Metal1 close around every device inside it,
 every ``TOP`` shape outside the pair cells has VSS or ``TOP`` on the layer below
-(one space of that layer is allowed where ``TOP`` steps up), and every net
-without a port label lies inside one pair cell. The ``ring_gap`` fault must make
-it say "ring open".
+(one space of that layer is allowed where ``TOP`` steps up), every net
+without a port label lies inside one pair cell, and every substrate tie (p+
+active outside NWell) lies on the VSS net through its metal stack, not only
+through the substrate. A cell that holds MIM must carry a ``TOP`` label unless
+the command line names it with ``--no-top``, and a missing label fails. The
+``ring_gap`` fault must make it say "ring open", and the ``tie_float`` fault,
+which leaves out the Via2 of the bottom-row dummies' tie stacks, must make it
+say "not joined to VSS in metal" (LVS and DRC pass on that copy, since the ties
+still reach VSS through the substrate).
 
 Weights and coupling into B10
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -432,10 +438,18 @@ end of the first non-empty range from code k up, so a missing code shares the
 level of the next one. From the 1023 levels we use end-point DNL and INL: the
 LSB is (T1023 - T1)/1022, the DNL of code k (1 to 1022) is
 (T(k+1) - Tk)/LSB - 1 and the INL of level k (1 to 1023) is
-(Tk - T1)/LSB - (k - 1). The worst is the largest magnitude, the lower code on
-a tie. SNDR comes from a 4096-point coherent sine of 1021 cycles, full scale
-less 1 dB about VREF/2, with 120 uV rms of Gaussian noise from
-``random.Random(1)`` added at the input, and a single-bin DFT of the codes.
+(Tk - T1)/LSB - (k - 1). The worst is the largest magnitude. Magnitudes
+within 1e-9 LSB of it count as a tie, which goes to the lower code, because a
+carry error widens one code and narrows the next by amounts that differ only
+by rounding. SNDR comes from a 4096-point coherent sine of 1021 cycles, full
+scale less 1 dB about VREF/2, with 120 uV rms of Gaussian noise added at the
+input, and a single-bin DFT of the codes. The noise is drawn from
+``random.Random`` seeded with the run's own seed, read from the ``.option
+seed`` line that signoff writes into each run's deck: 1 at the corners and N
+for Monte Carlo sample N, where ``SIGNOFF_SEED`` gives the same N (signoff
+leaves it empty at the corners). So every sample has its own noise record and
+a run repeats exactly. A probe with signoff 1.6c on 2026-12-25 (a post script
+that printed ``SIGNOFF_SEED`` at tt and in two samples) showed these values.
 
 The post script ``taucap/analysis/weights.py`` prints ``dnl_worst_lsb``,
 ``inl_worst_lsb`` (the magnitudes, with the codes and signs beside them) and

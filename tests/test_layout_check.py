@@ -1,11 +1,20 @@
-"""Layout check on small drawn cases: an open ring, a short shield, a stray inner net, bad inputs."""
+"""Layout check on small drawn cases: an open ring, a short shield, a stray inner net, a floating tie, bad inputs."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from taucap import cells, tech
 from taucap.checks import layout_check
 from taucap.primitives.draw import box, port, um
+from taucap.primitives.guard_ring import tap
 from taucap.primitives.shield_route import shield_route
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def write(tmp_path, layout, name="case.gds"):
@@ -76,6 +85,38 @@ def pairs_layout(stray):
     return layout
 
 
+def ccarray_layout(label, shield_cut):
+    """tc_ccarray with its TOP label renamed, and with the lower half of the VSS Metal5 under the spine cut away."""
+    layout = cells.new_layout()
+    top = cells.tc_ccarray(layout)
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string == "TOP":
+                shape.text_string = label
+    if shield_cut:
+        shield = db.Region(top.shapes(layout.layer(*tech.layer("Metal5")))).bbox()
+        middle = (shield.bottom + shield.top) / 2 * layout.dbu
+        cut(top, ["Metal5"], shield.left * layout.dbu, shield.bottom * layout.dbu, shield.right * layout.dbu, middle)
+    return layout
+
+
+def ties_layout(places, floating=(), label="VSS"):
+    """Substrate ties at the given x, each stacked to Metal2 and strapped up to a VSS Metal2 rail.
+
+    The strap of a tie listed in floating is cut through by one grid step."""
+    layout = cells.new_layout()
+    cell = layout.create_cell("ties")
+    box(cell, "Metal2", -2.0, 3.0, 12.0, 4.0)
+    port(cell, "Metal2", label, -2.0, 3.0, -1.0, 4.0)
+    for x in places:
+        tap(cell, "ptap", x, 0.0, x + 0.6, 1.0)
+        box(cell, "Via1", x + 0.205, 0.405, x + 0.395, 0.595)
+        box(cell, "Metal2", x + 0.1, 0.3, x + 0.5, 3.0)
+        if x in floating:
+            cut(cell, ["Metal2"], x, 2.0, x + 0.6, 2.005)
+    return layout
+
+
 def test_clean_ring_passes(tmp_path):
     ok, lines = layout_check.check_file(write(tmp_path, ring_layout()), ring=True)
     assert ok, lines
@@ -126,9 +167,101 @@ def test_largest_gap_first_in_either_order(tmp_path, trims, largest):
 
 @pytest.mark.parametrize("stray", [False, True])
 def test_inner_net_stays_in_its_pair(tmp_path, stray):
-    ok, lines = layout_check.check_file(write(tmp_path, pairs_layout(stray)))
+    ok, lines = layout_check.check_file(write(tmp_path, pairs_layout(stray)), no_top=True)
     assert ok is not stray, lines
     assert any("leaves the pair cells" in line for line in lines) is stray
+
+
+@pytest.mark.parametrize("label", ["TOP", "TPO"])
+def test_half_shield_fails_with_or_without_the_top_label(tmp_path, label):
+    ok, lines = layout_check.check_file(write(tmp_path, ccarray_layout(label, shield_cut=True)), ring=True)
+    assert not ok, lines
+    if label == "TOP":
+        assert any("TOP unshielded on TopMetal1" in line for line in lines), lines
+    else:
+        assert any("no TOP label, but the cell holds MIM" in line for line in lines), lines
+
+
+@pytest.mark.parametrize("named", [False, True])
+def test_mim_cell_without_top_passes_only_when_named(tmp_path, named):
+    ok, lines = layout_check.check_file(write(tmp_path, pairs_layout(False)), no_top=named)
+    assert ok is named, lines
+    assert any("no TOP label" in line for line in lines), lines
+
+
+def test_cell_named_without_top_that_has_one_fails(tmp_path):
+    ok, lines = layout_check.check_file(write(tmp_path, ccarray_layout("TOP", shield_cut=False)), ring=True,
+                                        no_top=True)
+    assert not ok and any("carries a TOP label" in line for line in lines), lines
+
+
+def test_no_top_naming_no_given_layout_fails(tmp_path, capsys):
+    path = write(tmp_path, pairs_layout(False))
+    assert layout_check.main([str(path), "--no-top", "pairs"]) == 0
+    assert layout_check.main([str(path), "--no-top", "pairs", "--no-top", "ghost"]) == 1
+    assert "--no-top names ghost, which is the top cell of no given layout" in capsys.readouterr().out
+
+
+def test_tie_joined_to_vss_passes(tmp_path):
+    ok, lines = layout_check.check_file(write(tmp_path, ties_layout([0.0, 5.0])))
+    assert ok, lines
+    assert any("substrate ties: 2, all joined to VSS in metal" in line for line in lines), lines
+
+
+def test_tie_cut_off_by_one_grid_step_fails(tmp_path):
+    ok, lines = layout_check.check_file(write(tmp_path, ties_layout([0.0, 5.0], floating=[5.0])))
+    floating = [line for line in lines if "not joined to VSS" in line]
+    assert not ok and len(floating) == 2, lines
+    assert "substrate tie at (5.000, 0.000; 5.600, 1.000) is not joined to VSS in metal" in floating[1]
+
+
+@pytest.mark.parametrize("places", [[0.0, 5.0], [5.0, 0.0]])
+def test_first_floating_tie_in_either_order(tmp_path, places):
+    ok, lines = layout_check.check_file(write(tmp_path, ties_layout(places, floating=places)))
+    floating = [line for line in lines if "substrate tie at" in line]
+    assert not ok and len(floating) == 2, lines
+    assert "(0.000, 0.000; 0.600, 1.000)" in floating[0] and "(5.000, 0.000; 5.600, 1.000)" in floating[1]
+
+
+def test_ties_without_vss_label_fail(tmp_path):
+    ok, lines = layout_check.check_file(write(tmp_path, ties_layout([0.0], label="VSSX")))
+    assert not ok and any("no VSS label" in line for line in lines), lines
+
+
+def test_well_tie_is_no_substrate_tie(tmp_path):
+    layout = cells.new_layout()
+    cells.tc_mos_p(layout)
+    ok, lines = layout_check.check_file(write(tmp_path, layout))
+    assert ok and any("substrate ties: none" in line for line in lines), lines
+
+
+def build_dac(source, out, patch=None):
+    """Build tc_dac from a copy of the generator, with a fault patch applied when given."""
+    copy = out / "source"
+    shutil.copytree(source / "taucap", copy / "taucap", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    subprocess.run([sys.executable, "-m", "taucap.build", "--out", str(out), "tc_dac"], cwd=copy, check=True,
+                   capture_output=True, env={**os.environ, "PYTHONPATH": str(copy)})
+    return out / "tc_dac.gds"
+
+
+def test_dac_tie_without_via2_fails(tmp_path):
+    clean = build_dac(ROOT, tmp_path / "clean")
+    ok, lines = layout_check.check_file(clean, ring=True)
+    assert ok, lines
+
+    faulty = build_dac(ROOT, tmp_path / "fault", ROOT / "tests" / "faults" / "dac_tie_float.patch")
+    layout, top = layout_check.read_layout(faulty)
+    base = layout.cell("tc_dac_base")
+    tie = db.Region(base.shapes(layout.layer(*tech.layer("Activ")))).bbox()
+    first = min((tie.transformed(instance.trans) for instance in top.each_inst() if instance.cell.name == base.name),
+                key=lambda placed: (placed.left, placed.bottom))
+    ok, lines = layout_check.check_file(faulty, ring=True)
+    floating = [line for line in lines if "substrate tie at" in line]
+    assert not ok and floating, lines
+    assert f"substrate tie at {layout_check._box(first, layout.dbu)} is not joined to VSS" in floating[0], lines
+    assert any("34 not joined to VSS" in line for line in lines), lines
 
 
 def test_missing_layout_fails(tmp_path, capsys):

@@ -15,10 +15,12 @@ HAND_THRESHOLD_LSB = 0.1920
 HAND_COUPLING_FF = 3.0
 
 
-def bench(tmp_path, standin="dac_standin.spice", params=".param vcm=1.5"):
+def bench(tmp_path, standin="dac_standin.spice", params=".param vcm=1.5", seed=1):
+    """The bench on a stand-in, its log as run.log and, as signoff leaves it, a run.sp with its seed."""
     result, printed = run_bench(tmp_path, "linearity.sp", standin, params)
     log = tmp_path / "run.log"
     log.write_text(result.stdout)
+    (tmp_path / "run.sp").write_text(f"* run at tt\n.option seed={seed} \n.temp 27\n")
     return result, printed, log
 
 
@@ -133,9 +135,10 @@ def test_top_parasitic_without_a_log_fails(tmp_path):
 
 
 def test_main_prints_the_loop_figures(tmp_path, capsys, monkeypatch):
+    # at a corner signoff writes .option seed=1 into the deck and leaves SIGNOFF_SEED empty
     _, _, log = bench(tmp_path)
     monkeypatch.setenv("SIGNOFF_VREF", "3.0")
-    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
     assert weights.main([str(log)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_worst_lsb"]) == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
@@ -161,16 +164,39 @@ def test_vref_on_the_command_line_wins(tmp_path, capsys, monkeypatch):
     assert weights.main(["--vref", "3.0", str(log)]) == 0
 
 
-@pytest.mark.parametrize("env, argv", [(None, []), ("", []), ("x", []), ("-1", []), ("1.5", []), (None, ["--seed"]),
-                                        (None, ["--seed", "two"])])
-def test_main_fails_without_a_readable_seed(tmp_path, capsys, monkeypatch, env, argv):
+@pytest.mark.parametrize("deck, env, argv", [(None, None, []), ("* run at tt\n", None, []),
+                                              (".option seed=x1\n", None, []),
+                                              (".option seed=1\n.option seed=2\n", None, []),
+                                              (".option seed=1\n", "2", []), (".option seed=1\n", "x", []),
+                                              (".option seed=1\n", None, ["--seed"]),
+                                              (".option seed=1\n", None, ["--seed", "two"]),
+                                              (".option seed=1\n", None, ["--seed", "-1"])])
+def test_main_fails_without_a_readable_seed(tmp_path, capsys, monkeypatch, deck, env, argv):
     _, _, log = bench(tmp_path)
+    if deck is None:
+        (tmp_path / "run.sp").unlink()
+    else:
+        (tmp_path / "run.sp").write_text(deck)
     monkeypatch.setenv("SIGNOFF_VREF", "3.0")
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     if env is not None:
         monkeypatch.setenv("SIGNOFF_SEED", env)
     assert weights.main([str(log)] + argv) == 2
     assert "seed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("deck_seed, env", [(1, None), (1, ""), (7, "7")])
+def test_seed_comes_from_the_runs_deck(tmp_path, capsys, monkeypatch, deck_seed, env):
+    # a corner (seed 1, SIGNOFF_SEED empty or unset) and Monte Carlo sample 7 (both say 7)
+    _, _, log = bench(tmp_path, seed=deck_seed)
+    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    if env is not None:
+        monkeypatch.setenv("SIGNOFF_SEED", env)
+    assert weights.main([str(log)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = weights.figures(weights.read_log(log.read_text()), 3.0, seed=deck_seed)["sndr_db"]
+    assert float(printed["sndr_db"]) == pytest.approx(expected, abs=1e-3)
 
 
 def test_seed_on_the_command_line_wins(tmp_path, capsys, monkeypatch):

@@ -9,11 +9,10 @@ from pathlib import Path
 
 from taucap import sizing
 from taucap.analysis import sar
-from taucap.analysis.weights import BITS, NOISE_RMS, WeightError, read_log
+from taucap.analysis.weights import BITS, NOISE_RMS, WeightError, deck_seed, read_log
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "frontend.limits.toml"
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
-SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\S*)", re.I | re.M)
 
 
 class MonteCarloError(RuntimeError):
@@ -47,17 +46,6 @@ def sample_logs(folder, samples):
     return [found[number] for number in wanted]
 
 
-def deck_seed(path):
-    """The seed that signoff gave one run, from the .option seed line of its deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise MonteCarloError(f"{path}: no deck, so no seed for the sample's noise")
-    found = SEED.findall(path.read_text(errors="replace"))
-    if len(found) != 1 or not re.fullmatch(r"[0-9]+", found[0]):
-        raise MonteCarloError(f"{path}: no single whole-number .option seed line ({found})")
-    return int(found[0])
-
-
 def sample_figures(values, vref, seed):
     """Worst |DNL|, worst |INL|, DNL of codes 511 and 512 and SNDR of one sample's weights.
 
@@ -77,8 +65,8 @@ def sample_figures(values, vref, seed):
 def collect(logs, vref):
     results = []
     for log in logs:
-        seed = deck_seed(log.parent / "run.sp")
         try:
+            seed = deck_seed(log.parent / "run.sp")
             results.append(sample_figures(read_log(log.read_text(errors="replace"), source=str(log)), vref, seed))
         except (WeightError, sar.LoopError) as error:
             raise MonteCarloError(f"{log}: {error}") from None

@@ -9,6 +9,7 @@ from taucap.analysis import sar
 
 BITS = 10
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\S*)", re.I | re.M)
 NAMES = ([f"driven{k}" for k in range(BITS + 1)] + [f"floating{k}" for k in range(BITS)]
          + ["c10_self", "w10_reverse", "top_total"])
 # the specification's input-referred noise (noise row), added to the sine of the enob row
@@ -97,19 +98,34 @@ def reference(argv):
     return vref
 
 
-def run_seed(argv):
-    """The run's seed from --seed N in argv or from SIGNOFF_SEED, which signoff sets for every run."""
+def given_seed(argv):
+    """The seed from --seed N in argv, taken out of it, or None where argv gives none."""
+    if "--seed" not in argv:
+        return None
     text, source = _setting(argv, "--seed", "SIGNOFF_SEED")
     if not re.fullmatch(r"[0-9]+", text):
         raise WeightError(f"{source} gives no seed, a whole number: {text!r}")
     return int(text)
 
 
+def deck_seed(path):
+    """The seed that signoff gave one run, from the .option seed line that it writes into the run's deck.
+
+    signoff writes seed=1 at the corners and seed=N for Monte Carlo sample N."""
+    path = Path(path)
+    if not path.is_file():
+        raise WeightError(f"{path}: no deck, so no seed for the run's noise")
+    found = SEED.findall(path.read_text(errors="replace"))
+    if len(found) != 1 or not re.fullmatch(r"[0-9]+", found[0]):
+        raise WeightError(f"{path}: no single whole-number .option seed line ({found})")
+    return int(found[0])
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     try:
         vref = reference(argv)
-        seed = run_seed(argv)
+        seed = given_seed(argv)
     except WeightError as error:
         print(f"weights: {error}", file=sys.stderr)
         return 2
@@ -120,6 +136,18 @@ def main(argv=None):
     else:
         print("weights: give the bench's log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
         return 2
+    if seed is None:
+        # The deck beside the log, as signoff leaves it in each run's folder. signoff
+        # sets SIGNOFF_SEED only in the Monte Carlo, and there it must agree.
+        try:
+            seed = deck_seed(path.parent / "run.sp")
+            variable = os.environ.get("SIGNOFF_SEED", "")
+            if variable and variable != str(seed):
+                raise WeightError(f"{path.parent / 'run.sp'}: the deck's seed is {seed}, "
+                                  f"but SIGNOFF_SEED is {variable!r}")
+        except WeightError as error:
+            print(f"weights: {error}", file=sys.stderr)
+            return 2
     try:
         if not path.is_file():
             raise WeightError(f"{path}: no such log")

@@ -1,4 +1,4 @@
-"""Guard rings, TOP shields and inner nodes of built cells, checked with klayout.db."""
+"""Guard rings, TOP shields, inner nodes and substrate ties of built cells, checked with klayout.db."""
 import argparse
 import sys
 import time
@@ -253,10 +253,14 @@ class Nets:
 
 # TOP shields
 
-def judge_shields(nets, found, layers, pair_boxes, dbu):
+def judge_shields(nets, found, layers, pair_boxes, dbu, has_mim, no_top=False):
     top_nets = [(net, trans) for circuit, net, trans in found if "TOP" in nets.labels(circuit, net)]
+    if top_nets and no_top:
+        return False, ["TOP: named as a cell without TOP, but it carries a TOP label"]
     if not top_nets:
-        return True, ["TOP: no TOP label"]
+        if has_mim and not no_top:
+            return False, ["TOP: no TOP label, but the cell holds MIM and is not named as a cell without TOP"]
+        return True, ["TOP: no TOP label, " + ("named as a cell without TOP" if no_top else "and no MIM")]
     vss_nets = [(net, trans) for circuit, net, trans in found if "VSS" in nets.labels(circuit, net)]
     pairs = db.Region()
     for box in pair_boxes:
@@ -323,7 +327,33 @@ def judge_inner(nets, found, inside, layers, pair_boxes, dbu):
     return not stray, lines
 
 
-def judge(layout, top, kit=tech.KIT, ring=False):
+# substrate ties
+
+def judge_ties(layout, top, indices, nets, found, layers):
+    """Every ptap outside NWell must sit on the VSS net, joined to it in metal."""
+    dbu = layout.dbu
+    activ, psd, nwell, gate_poly = (_flat(top, indices[name]) for name in ("Activ", "pSD", "NWell", "GatPoly"))
+    ties = (((activ & psd) - nwell) - gate_poly).merged()
+    if ties.is_empty():
+        return True, ["substrate ties: none"]
+    vss_nets = [(net, trans) for circuit, net, trans in found if "VSS" in nets.labels(circuit, net)]
+    if not vss_nets:
+        return False, [f"substrate ties: {ties.count()}, but no VSS label to tie them to"]
+
+    # The nets' shapes reach into the pair cells, where Nets.walk does not go.
+    tied = db.Region()
+    for net, trans in vss_nets:
+        tied += nets.shapes(net, trans, layers["diffusion"])
+    floating = sorted((ties - tied.merged()).each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+    if not floating:
+        return True, [f"substrate ties: {ties.count()}, all joined to VSS in metal"]
+    lines = [f"substrate ties: {ties.count()}, {len(floating)} not joined to VSS in metal, first by position"]
+    for piece in floating[:SHOWN]:
+        lines.append(f"substrate tie at {_box(piece.bbox(), dbu)} is not joined to VSS in metal")
+    return False, lines
+
+
+def judge(layout, top, kit=tech.KIT, ring=False, no_top=False):
     """Judge one top cell; returns (ok, lines), raises CheckError when it cannot."""
     start = time.monotonic()
     try:
@@ -341,21 +371,23 @@ def judge(layout, top, kit=tech.KIT, ring=False):
     pair_names, pair_boxes = pair_cells(layout, top, indices)
     nets = Nets(l2n, pair_names, layout.dbu)
     found, inside = nets.walk(top.name)
-    shield_ok, shield_lines = judge_shields(nets, found, layers, pair_boxes, layout.dbu)
+    has_mim = not top.begin_shapes_rec(indices["MIM"]).at_end()
+    shield_ok, shield_lines = judge_shields(nets, found, layers, pair_boxes, layout.dbu, has_mim, no_top)
     inner_ok, inner_lines = judge_inner(nets, found, inside, layers, pair_boxes, layout.dbu)
-    lines += shield_lines + inner_lines
+    tie_ok, tie_lines = judge_ties(layout, top, indices, nets, found, layers)
+    lines += shield_lines + inner_lines + tie_lines
 
-    ok = ring_ok and shield_ok and inner_ok and not loose
+    ok = ring_ok and shield_ok and inner_ok and tie_ok and not loose
     lines = [f"{top.name}: {line}" for line in lines]
     lines.append(f"{'pass' if ok else 'fail'} {top.name}: pair cells {', '.join(sorted(pair_names)) or 'none'}, "
                  f"{time.monotonic() - start:.1f} s")
     return ok, lines
 
 
-def check_file(path, kit=tech.KIT, ring=False):
+def check_file(path, kit=tech.KIT, ring=False, no_top=False):
     """Judge the top cell of one GDS file; returns (ok, lines), raises CheckError when it cannot."""
     layout, top = read_layout(path)
-    return judge(layout, top, kit, ring)
+    return judge(layout, top, kit, ring, no_top)
 
 
 def main(argv=None):
@@ -364,6 +396,8 @@ def main(argv=None):
     parser.add_argument("--kit", default=tech.KIT, help=f"process kit under $PDK_ROOT (default: {tech.KIT})")
     parser.add_argument("--ring", action="append", default=[], metavar="CELL",
                         help="top cell that must hold every device inside a closed guard ring (repeatable)")
+    parser.add_argument("--no-top", action="append", default=[], metavar="CELL",
+                        help="top cell that holds MIM but has no TOP net (repeatable)")
     args = parser.parse_args(argv)
     failed = False
     seen = set()
@@ -371,15 +405,16 @@ def main(argv=None):
         try:
             layout, top = read_layout(path)
             seen.add(top.name)
-            ok, lines = judge(layout, top, args.kit, top.name in args.ring)
+            ok, lines = judge(layout, top, args.kit, top.name in args.ring, top.name in args.no_top)
         except CheckError as error:
             ok, lines = False, [f"error {error}"]
         failed |= not ok
         for line in lines:
             print(f"layout_check {line}")
-    for name in sorted(set(args.ring) - seen):
-        failed = True
-        print(f"layout_check error --ring names {name}, which is the top cell of no given layout")
+    for option, names in (("--ring", args.ring), ("--no-top", args.no_top)):
+        for name in sorted(set(names) - seen):
+            failed = True
+            print(f"layout_check error {option} names {name}, which is the top cell of no given layout")
     return 1 if failed else 0
 
 

@@ -1,0 +1,126 @@
+"""Study: the crossing deck on the extracted tc_dac with every reset nmos replaced by an ideal switch.
+
+A command bench of its own (make crossing-ideal, outside CI). It reads the
+extracted netlist that signoff gives ($SIGNOFF_NETLIST), replaces each
+sg13_hv_nmos whose gate is on RESET by a voltage-controlled switch between its
+drain and source, closed while RESET is above VDD/2, and runs the crossing deck
+on it with ngspice in $SIGNOFF_DIR. The switch has no junction and no gate
+capacitance, so the run leaves out what the reset devices add to the inner
+nodes and keeps every extracted resistor and capacitor of the array.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from taucap import tech
+
+DEVICE = "sg13_hv_nmos"
+MODEL = "reset_ideal"
+# closed well above the inner nodes' few fF (1 kOhm and 10 fF give 10 ps), open at 1e15 Ohm as the deck's switches
+MODEL_LINE = f".model {MODEL} sw vt=1.65 vh=0.1 ron=1k roff=1e15"
+FIGURES = ("level512_v", "level768_v", "residual512_lsb", "residual768_lsb")
+GATE = re.compile(r"^RESET(__\S*)?$")
+
+
+class StudyError(RuntimeError):
+    """The netlist, the deck or the run cannot give the study's figures."""
+
+
+def logical_lines(text):
+    """The netlist's lines with every '+' continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def replace_reset(text):
+    """The netlist with every reset nmos made an ideal switch; returns (text, count)."""
+    out, count = [], 0
+    for number, line in enumerate(logical_lines(text), 1):
+        words = line.split()
+        if DEVICE not in words:
+            out.append(line)
+            continue
+        position = words.index(DEVICE)
+        if not words[0][:1].upper() == "X" or position != 5:
+            raise StudyError(f"line {number}: {DEVICE} without drain, gate, source and bulk: {line.strip()!r}")
+        name, drain, gate, source, bulk = words[:5]
+        if not GATE.match(gate):
+            raise StudyError(f"line {number}: {name} has its gate on {gate}, not on RESET, so it is no reset device")
+        out.append(f"S{name} {drain} {source} {gate} {bulk} {MODEL}")
+        count += 1
+    if count == 0:
+        raise StudyError(f"no {DEVICE} with its gate on RESET in the netlist")
+    return "\n".join(out) + "\n", count
+
+
+def write_deck(deck, header, netlist, folder):
+    """The study's deck in folder: the bench's deck under the header and the rewritten netlist."""
+    deck, header, netlist, folder = Path(deck), Path(header), Path(netlist), Path(folder)
+    for path in (deck, header, netlist):
+        if not path.is_file():
+            raise StudyError(f"{path}: no such file")
+    text, count = replace_reset(netlist.read_text(errors="replace"))
+    (folder / "cells_ideal_reset.spice").write_text(text)
+    title, body = deck.read_text().split("\n", 1)
+    (folder / "run.sp").write_text(f"{title} (reset nmos replaced by ideal switches)\n"
+                                   f".include {header.resolve()}\n.include cells_ideal_reset.spice\n"
+                                   f"{MODEL_LINE}\n{body}")
+    shutil.copy(tech.kit_path(tech.SPICEINIT_FILE), folder / ".spiceinit")
+    return folder / "run.sp", count
+
+
+def figures(text):
+    """The four figures that the deck prints, each once and a number."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in FIGURES:
+            if match[1] in found:
+                raise StudyError(f"{match[1]} is printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise StudyError(f"{match[1]} has no number: {line.strip()!r}") from None
+    if missing := [name for name in FIGURES if name not in found]:
+        raise StudyError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck", help="the crossing deck, benches/crossing_tran.sp or a copy of it")
+    args = parser.parse_args(argv)
+    try:
+        names = {name: os.environ.get(f"SIGNOFF_{name}", "") for name in ("NETLIST", "HEADER", "DIR")}
+        if missing := [name for name, value in names.items() if not value]:
+            raise StudyError(f"run under signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
+        folder = Path(names["DIR"])
+        run, count = write_deck(args.deck, names["HEADER"], names["NETLIST"], folder)
+        print(f"ideal_reset: {count} reset nmos replaced by ideal switches")
+        sys.stdout.flush()
+        environment = {**os.environ, "PDK_ROOT": str(tech.pdk_root()), "PDK": tech.KIT}
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+        (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise StudyError(f"ngspice ended with {result.returncode}; see {folder / 'ngspice.log'}")
+        found = figures(result.stdout)
+    except (StudyError, tech.KitError, OSError) as error:
+        print(f"ideal_reset: {error}", file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {found[name]:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

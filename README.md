@@ -45,7 +45,7 @@ nearer package stands in for one.
 | `taucap/cells.py` | the signed-off test cells |
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
-| `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route and inner nodes kept in their pair cells |
+| `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route, a TOP label on every MIM cell, inner nodes kept in their pair cells and every substrate tie joined to VSS in metal |
 | `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic) |
 | `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |
 | `benches/` | ngspice decks with the kit's `.spiceinit` |

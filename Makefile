@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
 
-.PHONY: all test check signoff sizing netlists clean tran crossing crossing-ideal mc500
+.PHONY: all test check signoff sizing netlists clean tran crossing crossing-ideal reset-cap mc500
 
 all: $(GDS) $(NETLISTS)
 
@@ -111,6 +111,17 @@ crossing: all
 crossing-ideal: all
 	$(call crossing_run,build/crossing_ideal$(if $(TIGHT),_tight),'cell = "tc_dac"' \
 	    'command = "$(PYTHON) -m taucap.analysis.ideal_reset build/crossing_ideal$(if $(TIGHT),_tight)/crossing_tran.sp"',command.log)
+
+# Drain capacitance and off current of one reset nmos at tt over the inner node's
+# range, outside CI; the kit's .spiceinit goes beside the deck.
+PDK_ROOT ?= /opt/pdk
+reset-cap:
+	rm -rf build/reset_cap
+	mkdir -p build/reset_cap
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/reset_cap/
+	cd build/reset_cap && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b ../../benches/reset_drain_cap.sp > run.log 2>&1
+	grep -E '^(vd = |ramp at)' build/reset_cap/run.log > build/reset_cap/result.txt; cat build/reset_cap/result.txt
+	test $$(grep -c 'cdrain_ff = [0-9]' build/reset_cap/result.txt) -eq 10
 
 # The linearity bench over 500 mismatch samples at tt, outside CI. The table and
 # the histograms go to doc/, named after the run; MC_RUN names it there.

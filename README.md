@@ -27,7 +27,10 @@ make test       # the tests
 make check      # our layout check on every built cell
 make sizing     # the hand sizing table
 make tran       # transient weights of tc_dac at three corners against the .ac ones (outside CI)
-make crossing   # transient levels of codes 512 and 768 against the SAR loop's (outside CI)
+make crossing   # transient levels of codes 512 and 768 against the SAR loop's (outside CI);
+                # TOLERANCE=tight runs it at tenfold tighter reltol and vntol
+make crossing-ideal  # the same with every reset nmos an ideal switch, a study (outside CI)
+make reset-cap  # drain capacitance and off current of one reset nmos at tt (outside CI)
 make mc500      # the linearity bench over 500 mismatch samples, table and histograms into doc/ (outside CI)
 ```
 
@@ -46,7 +49,7 @@ nearer package stands in for one.
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
 | `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route, a TOP label on every MIM cell, inner nodes kept in their pair cells and every substrate tie joined to VSS in metal |
-| `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic) |
+| `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic, the transient crossing and its ideal-reset study) |
 | `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |
 | `benches/` | ngspice decks with the kit's `.spiceinit` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

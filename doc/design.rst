@@ -492,10 +492,15 @@ thousandths of an LSB at codes 511 and 512. Over the 40 samples at tt the worst
 \|DNL\| is 0.254 LSB, the worst \|INL\| 0.200 LSB and the least SNDR 60.50 dB,
 all three in sample 13.
 
-``make mc500`` ran the bench over 500 samples at tt, and
-``doc/mc500.rst`` holds its table with the histograms in ``doc/mc500.svg``. The
-worst \|DNL\| of the 500 is 0.287 LSB, which leaves 0.213 LSB of margin, so the
-unit stays at 2.4 um. The worst \|INL\| is 0.203 LSB and the least SNDR 60.50 dB.
+``make mc500`` ran the bench over 500 samples at tt on commit 02c3987 on
+2026-12-25 (signoff 1.6c), and ``doc/mc500.rst`` holds its table with the
+histograms in ``doc/mc500.svg``. The worst \|DNL\| of the 500 is 0.287 LSB, in
+sample 140, which leaves 0.213 LSB of margin, so the unit stays at 2.4 um. The
+worst \|INL\| is 0.203 LSB, also in sample 140, and the least SNDR 60.52 dB, in
+sample 13. Each sample's SNDR now adds its own noise record (Junction-split
+loop and linearity), and over the 500 the SNDR spreads by 0.046 dB about a
+mean of 60.82 dB; the earlier run on commit 1228838, in which every sample shared one
+record, gave 0.048 dB about 60.82 dB.
 At codes 511 and 512 the DNL spreads by 0.0768 and 0.0784 LSB, against
 0.0815 and 0.0818 LSB from ``taucap.sizing.split_carry_dnl_sigma``, the
 junction-split figure that the sizing now carries beside the conventional
@@ -512,8 +517,9 @@ pair each, spread by 0.268 % and 0.291 %, and B2 and B3 (2 and 4 pairs) by
 0.194 % and 0.145 % against 0.208 % and 0.147 %. Had the two units of a pair
 drawn one value, the one-pair bits would spread by 0.417 %. The first 40 of the
 500 samples are the draws of the CI run (sample 13 gives the same 0.254 LSB),
-and over them B0 and B1 spread by 0.254 % and 0.327 %, inside the 11 %
-standard error of a sigma from 40 samples.
+and over them B0 and B1 spread by 0.254 % and 0.327 %, 13.9 % under and
+10.8 % over the hand 0.295 %. A sigma from 40 samples has a standard error of
+1/sqrt(2 x 39), 11.3 %, so both lie within two standard errors.
 
 Faults of the linearity
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -545,30 +551,63 @@ and ``python3 -m taucap.analysis.crossing`` compares the levels with the loop's.
 On the stand-in of ideal capacitors the deck lands within 1e-4 LSB of the hand
 levels (``tests/test_crossing.py``).
 
-The run of ``make crossing`` on the tree of commit a02b989 on 2026-12-25 gave:
+The deck integrates with Gear at reltol 1e-4 and vntol 1e-7. ``make crossing
+TOLERANCE=tight`` runs a copy of it at 1e-5 and 1e-8 into its own folder.
+``make crossing-ideal`` is a study of the cause: it runs the same deck through
+``taucap.analysis.ideal_reset``, which replaces each of the 1024 reset nmos of
+the extracted netlist by a switch between its drain and source, closed while
+``RESET`` is above 1.65 V (1 kOhm on, 1e15 Ohm off). The inner nodes keep every
+extracted resistor and capacitor and lose only what the devices add: their
+junctions, overlaps and leakage.
 
-======  ===============  ===============  ==============  =============
-Code    Transient (V)    Loop (V)         Difference      Residual
-                                          (LSB)           (LSB)
-======  ===============  ===============  ==============  =============
-512     1.5002725        1.5000093        +0.090          +0.00002
-768     2.2501979        2.2500087        +0.065          -0.00000
-======  ===============  ===============  ==============  =============
+The runs below were made on the tree of commit 02c3987 on 2026-12-25, each
+with signoff 1.6c at tt, one ngspice thread, beside its own ``.ac`` run, which
+gave the loop's levels 1.5000093 V (512) and 2.2500087 V (768). The time is
+that of the four transients.
 
-Both differences miss the 0.05 LSB that we set for this check. The cause is
-the reset nmos of every pair. With the reset devices replaced by ideal switches,
-in a side run of the first version of the deck that was not kept, the
-transient and the loop agreed within 0.0003 LSB at both levels. The drain junction of the off nmos puts about 0.21 fF on each inner
-node, and it falls by about 0.026 fF/V as the node rises. In the MSB test the inner nodes of B0 to
-B8 sit near (TOP + 0)/2 and those of B9 near (TOP + VREF)/2, so the pairs weigh
-a little differently from the small-signal weights taken at one bias, and the
-linear loop cannot show it. The figure is a systematic error of about 0.1 LSB
-at the major carries, which the transistor-level ``carry`` bench and its
-``carry_model`` row (0.1 LSB) will meet when ``tc_frontend`` exists. The first
-run of the deck held ``RESET`` high while the plates followed VIN, against the
-plan's order, and gave +0.12 and +0.30 LSB with a residual that grew with the
-length of the MSB test: the inner nodes of B0 to B8 went about 0.28 V below VSS
-and the reset devices leaked.
+====================================  ===========  ===========  ===========  ===========  ======
+Run                                   512:         512:         768:         768:         Time
+                                      tran - loop  residual     tran - loop  residual
+                                      (LSB)        (LSB)        (LSB)        (LSB)
+====================================  ===========  ===========  ===========  ===========  ======
+``make crossing`` (1e-4, 1e-7)        +0.09013     +0.00001     +0.06486     -0.00001     564 s
+``make crossing``                     +0.09012     +0.00001     +0.06485     -0.00000     795 s
+``TOLERANCE=tight`` (1e-5, 1e-8)
+``make crossing-ideal`` (1e-4, 1e-7)  +0.00024     -0.00000     +0.00024     -0.00000     421 s
+``make crossing-ideal``               +0.00024     -0.00000     +0.00024     +0.00000     520 s
+``TOLERANCE=tight`` (1e-5, 1e-8)
+====================================  ===========  ===========  ===========  ===========  ======
+
+Both differences of the first run miss the 0.05 LSB that we set for this
+check. The tenfold tighter run moves them by 0.00001 LSB, a thousandth of the
+0.01 LSB to which the residuals are held, so the misses are not numerical
+drift of the floating ``TOP``. With ideal reset switches the transient and the
+loop agree within 0.00024 LSB at both levels, and at the tighter tolerances
+too, so the misses come from the reset devices.
+
+``make reset-cap`` (``benches/reset_drain_cap.sp``, run on commit 9f19718 on
+2026-12-25) gives the drain of one off reset nmos at tt, with its source on
+VRST = 0.75 V and its gate and bulk at 0 V. Its capacitance is 0.207 fF at
+0.75 V, 0.192 fF at 1.5 V and 0.181 fF at 2.25 V, so it falls by about
+0.02 fF/V; a 1 V/us ramp in the same deck gives 0.2073 fF at 0.75 V against
+0.2072 fF from the ``.ac`` solve. Its off current is 0.12 fA at 0.75 V and
+2.0 fA at 2.25 V. In the MSB test the 256 inner nodes of B9 sit near
+(1.5 + 3.0)/2 = 2.25 V, and 2.0 fA each for the 30 ns from the test's edge to
+the read moves 1.6e-20 C, about 0.001 LSB of the 1.3e-17 C that one LSB
+(4.58 fF times 2.93 mV) puts on ``TOP``. The leakage is thus too small, and what is left is
+the capacitance. The ``.ac`` solve takes it at one operating point, while in
+the transient each inner node sits at its own voltage, near 0.75 V for B0 to
+B8 and near 2.25 V for B9 in the MSB test. That this voltage dependence gives
+the whole 0.090 and 0.065 LSB is our reading of these runs, a hypothesis: we
+have not computed the levels from the C(V) above, nor split the misses among
+the bits.
+
+The misses are a systematic error of the extracted array at the major
+carries, and the loop on the ``.ac`` weights cannot show them. The
+transistor-level ``carry`` bench and its ``carry_model`` row (0.1 LSB) must
+hold them when ``tc_frontend`` exists. The miss stays on ``signoff/pending``
+as ``study:crossing_tran``. The checks of ``taucap.analysis.crossing`` (0.05
+LSB and 0.01 LSB) are not changed.
 
 Areas
 ~~~~~
@@ -592,10 +631,12 @@ full array), and a smaller Metal4 plane under the inner-node plate is the first
 thing to try.
 
 The transient crossing of levels 512 and 768 misses the 0.05 LSB agreement with
-the loop by 0.090 and 0.065 LSB, because the junction of each reset device
-bends the weights with the inner node's voltage (Transient crossing of two
-levels). The loop's figures leave that out, and the ``carry`` bench must hold
-it at transistor level. The rows ``dnl`` and ``inl`` and the fault ``c9_short``
+the loop by 0.090 and 0.065 LSB in ``make crossing`` on the tree of commit
+02c3987. The misses do not move with tenfold tighter tolerances and vanish
+with ideal reset switches, and we take the voltage dependence of the reset
+devices' drain capacitance as their cause (Transient crossing of two levels).
+The loop's figures leave that out, and the ``carry`` bench must hold it at
+transistor level. The rows ``dnl`` and ``inl`` and the fault ``c9_short``
 stay pending with 'tool:' reasons, and their stand-in rows hold. The transient check of the weights (Transient check of the
 weights) runs outside CI; ``make tran`` must be run again by hand after a change
 to the array.

@@ -137,7 +137,9 @@ These cases were found by reading the plan. Each entry says how it held.
        and our ``rule_lub`` check runs on every built layout.
      - Fixed. ``test_built_cells_pass`` in ``tests/test_rule_lub.py``, and the
        ``tie_missing`` fault, which drops the cell's tie and must fail
-       ``rule_lub``.
+       ``rule_lub``. The tie rule of ``taucap/checks/layout_check.py`` holds
+       every tie's stack to VSS in metal, and the ``tie_float`` fault, which
+       leaves out the Via2 of the bottom-row dummies' tie stacks, must fail it.
    * - 3
      - Drivers that switch on the cycle-9 edge, while the slowly falling VG
        still holds the input slices on, tie VIN to VREF and VSS and leave an

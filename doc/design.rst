@@ -413,8 +413,8 @@ file to that of its log; the extraction before them took about 2 minutes. A
 transient takes about 31 minutes of one core at each corner, so the three do
 not fit the 55 minutes that CI may take on two cores, and they run outside CI.
 The ``.ac`` bench took 35 s a corner in this run, beside the three transients,
-against about 16 s in CI. With the Monte Carlo and its fault, CI takes 17.8
-minutes on two cores (see the CI budget), so ``tc_dac`` stays extracted with R
+against about 16 s in CI. With the Monte Carlo and its fault, CI takes 21.2
+minutes on two cores in the run on commit 238ba83 (see the CI budget), so ``tc_dac`` stays extracted with R
 and C, as the specification asks, and no C-only run is needed.
 
 Junction-split loop and linearity
@@ -476,8 +476,10 @@ Results of the loop
 These figures come from ``tc_dac`` alone. The switches, their charge injection
 and the comparator are not drawn yet, so they will move when ``tc_frontend``
 exists. The corner and 40-sample figures are from ``.ci/run`` on commit
-a02b989 in a clean clone with an empty HOME on 2026-12-25 (signoff 1.6c,
-8 cores).
+238ba83 in a clean clone with an empty HOME on 2026-12-25 (signoff 1.6c,
+8 cores). The corner figures equal, to the digits shown, those of the run on
+commit a02b989 before it: at the corners the noise is drawn from seed 1, as
+every run's was then.
 
 ===============================  ==========  ==========  ==========  ===========
 Figure                           tt          ss_hot      ff_cold     Row
@@ -489,8 +491,10 @@ sndr_db (dB)                     60.87       60.87       60.86       55.94
 
 Without mismatch the only error is the carry of the extracted weights, a few
 thousandths of an LSB at codes 511 and 512. Over the 40 samples at tt the worst
-\|DNL\| is 0.254 LSB, the worst \|INL\| 0.200 LSB and the least SNDR 60.50 dB,
-all three in sample 13.
+\|DNL\| is 0.254 LSB, the worst \|INL\| 0.200 LSB and the least SNDR 60.52 dB,
+all three in sample 13. The SNDR of the 40 runs from 60.52 to 60.88 dB; with
+one noise record shared by every sample, the run on commit a02b989 gave a
+least SNDR of 60.50 dB.
 
 ``make mc500`` ran the bench over 500 samples at tt on commit 02c3987 on
 2026-12-25 (signoff 1.6c), and ``doc/mc500.rst`` holds its table with the
@@ -528,10 +532,9 @@ Faults of the linearity
 edge dummy and netlists one dummy MIM in its place, so C10A and C10B are each
 one unit short. By hand it gives codes 511 and 512 -0.4995 LSB, and the array's
 own carry of +0.006 LSB at code 511 brings that to about -0.494 LSB, inside the
-row without mismatch. In the CI run on a02b989 named above, the worst \|DNL\|
-of its 40 samples runs from 0.441 to
-0.642 LSB and 32 samples are outside 0.5 LSB, so ``spec:dnl_mc``
-catches it (review finding A1). ``c9_short`` does the same to a B9 pair at the
+row without mismatch. In the CI run on 238ba83 named above, the worst
+\|DNL\| of its 40 samples runs from 0.441 to 0.642 LSB and 32 samples are
+outside 0.5 LSB, so ``spec:dnl_mc`` catches it (review finding A1). ``c9_short`` does the same to a B9 pair at the
 far end of a run beside the right dummy column. ``c9_short_corners`` is caught
 by ``dnl_corners`` at 1.500 to 1.501 LSB, against +1.503 LSB at code 512 by hand
 (codes 255 and 767 go missing at -1.0 LSB).
@@ -594,8 +597,9 @@ VRST = 0.75 V and its gate and bulk at 0 V. Its capacitance is 0.207 fF at
 2.0 fA at 2.25 V. In the MSB test the 256 inner nodes of B9 sit near
 (1.5 + 3.0)/2 = 2.25 V, and 2.0 fA each for the 30 ns from the test's edge to
 the read moves 1.6e-20 C, about 0.001 LSB of the 1.3e-17 C that one LSB
-(4.58 fF times 2.93 mV) puts on ``TOP``. The leakage is thus too small, and what is left is
-the capacitance. The ``.ac`` solve takes it at one operating point, while in
+(4.58 fF times 2.93 mV) puts on ``TOP``. The leakage is thus far too small to
+give the misses, and what is left is the capacitance. The ``.ac`` solve takes
+it at one operating point, while in
 the transient each inner node sits at its own voltage, near 0.75 V for B0 to
 B8 and near 2.25 V for B9 in the MSB test. That this voltage dependence gives
 the whole 0.090 and 0.065 LSB is our reading of these runs, a hypothesis: we

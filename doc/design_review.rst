@@ -168,7 +168,7 @@ An extraction of a 32 x 32 build of the test array's routing showed the first
 three cases, and the review of that step added E4 and A1 to A3. The figures
 named here come from the run that the design notes name under Results of the
 full array, except those of the loop and its faults in A1 and A3, which come
-from ``.ci/run`` on commit a02b989 (design notes, Results of the loop).
+from ``.ci/run`` on commit 238ba83 (design notes, Results of the loop).
 
 .. list-table::
    :header-rows: 1

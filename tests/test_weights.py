@@ -24,6 +24,14 @@ def bench(tmp_path, standin="dac_standin.spice", params=".param vcm=1.5", seed=1
     return result, printed, log
 
 
+def environment(monkeypatch, vref="3.0", seed=None):
+    """SIGNOFF_VREF and SIGNOFF_SEED as signoff would set them; None leaves a variable unset."""
+    for name, value in (("SIGNOFF_VREF", vref), ("SIGNOFF_SEED", seed)):
+        monkeypatch.delenv(name, raising=False)
+        if value is not None:
+            monkeypatch.setenv(name, value)
+
+
 def test_standin_weights_by_hand(tmp_path):
     _, printed, _ = bench(tmp_path)
     assert printed["driven9"] == pytest.approx(1280, rel=1e-5)
@@ -137,8 +145,7 @@ def test_top_parasitic_without_a_log_fails(tmp_path):
 def test_main_prints_the_loop_figures(tmp_path, capsys, monkeypatch):
     # at a corner signoff writes .option seed=1 into the deck and leaves SIGNOFF_SEED empty
     _, _, log = bench(tmp_path)
-    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
-    monkeypatch.setenv("SIGNOFF_SEED", "")
+    environment(monkeypatch, seed="")
     assert weights.main([str(log)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_worst_lsb"]) == pytest.approx(HAND_THRESHOLD_LSB, abs=2e-4)
@@ -149,18 +156,14 @@ def test_main_prints_the_loop_figures(tmp_path, capsys, monkeypatch):
                                         (None, ["--vref", "nan"])])
 def test_main_fails_without_a_readable_vref(tmp_path, capsys, monkeypatch, env, argv):
     _, _, log = bench(tmp_path)
-    monkeypatch.setenv("SIGNOFF_SEED", "1")
-    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
-    if env is not None:
-        monkeypatch.setenv("SIGNOFF_VREF", env)
+    environment(monkeypatch, vref=env, seed="1")
     assert weights.main([str(log)] + argv) == 2
     assert "VREF" in capsys.readouterr().err
 
 
 def test_vref_on_the_command_line_wins(tmp_path, capsys, monkeypatch):
     _, _, log = bench(tmp_path)
-    monkeypatch.setenv("SIGNOFF_VREF", "garbled")
-    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    environment(monkeypatch, vref="garbled", seed="1")
     assert weights.main(["--vref", "3.0", str(log)]) == 0
 
 
@@ -177,10 +180,7 @@ def test_main_fails_without_a_readable_seed(tmp_path, capsys, monkeypatch, deck,
         (tmp_path / "run.sp").unlink()
     else:
         (tmp_path / "run.sp").write_text(deck)
-    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    if env is not None:
-        monkeypatch.setenv("SIGNOFF_SEED", env)
+    environment(monkeypatch, seed=env)
     assert weights.main([str(log)] + argv) == 2
     assert "seed" in capsys.readouterr().err
 
@@ -189,10 +189,7 @@ def test_main_fails_without_a_readable_seed(tmp_path, capsys, monkeypatch, deck,
 def test_seed_comes_from_the_runs_deck(tmp_path, capsys, monkeypatch, deck_seed, env):
     # a corner (seed 1, SIGNOFF_SEED empty or unset) and Monte Carlo sample 7 (both say 7)
     _, _, log = bench(tmp_path, seed=deck_seed)
-    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    if env is not None:
-        monkeypatch.setenv("SIGNOFF_SEED", env)
+    environment(monkeypatch, seed=env)
     assert weights.main([str(log)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     expected = weights.figures(weights.read_log(log.read_text()), 3.0, seed=deck_seed)["sndr_db"]
@@ -201,8 +198,7 @@ def test_seed_comes_from_the_runs_deck(tmp_path, capsys, monkeypatch, deck_seed,
 
 def test_seed_on_the_command_line_wins(tmp_path, capsys, monkeypatch):
     _, _, log = bench(tmp_path)
-    monkeypatch.setenv("SIGNOFF_VREF", "3.0")
-    monkeypatch.setenv("SIGNOFF_SEED", "garbled")
+    environment(monkeypatch, seed="garbled")
     assert weights.main(["--seed", "4", str(log)]) == 0
 
 

@@ -1,4 +1,5 @@
 """The ideal-reset study's netlist rewrite and its refusals."""
+import os
 from pathlib import Path
 
 import pytest
@@ -31,13 +32,30 @@ def test_netlist_without_readable_reset_devices_fails(text):
         ideal_reset.replace_reset(text)
 
 
-def test_missing_figure_or_garbled_value_fails():
+def test_run_without_its_figures_fails(tmp_path, monkeypatch, capsys):
+    # ngspice stands in as a script that prints the figures, less one, with one garbled, or then fails
     good = "level512_v = 1.5\nlevel768_v = 2.25\nresidual512_lsb = 0\nresidual768_lsb = 1e-5\n"
-    assert ideal_reset.figures(good)["residual768_lsb"] == 1e-5
-    with pytest.raises(ideal_reset.StudyError, match="level768_v"):
-        ideal_reset.figures(good.replace("level768_v = 2.25\n", ""))
-    with pytest.raises(ideal_reset.StudyError, match="no number"):
-        ideal_reset.figures(good.replace("= 2.25", "= nan2"))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text((CASES / "reset_pair.spice").read_text())
+    for name, file in (("NETLIST", "cells.spice"), ("HEADER", "header.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / file))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    for printed, status, missing in ((good, 0, None), (good.replace("level768_v = 2.25\n", ""), 0, "level768_v"),
+                                     (good.replace("= 2.25", "= nan2"), 0, "level768_v"),
+                                     (good, 3, "ngspice ended with 3")):
+        (tools / "ngspice").write_text("#!/bin/sh\ncat <<'END'\n" + printed + f"END\nexit {status}\n")
+        (tools / "ngspice").chmod(0o755)
+        code = ideal_reset.main([str(deck)])
+        out, err = capsys.readouterr()
+        if missing is None:
+            assert code == 0 and "residual768_lsb = 1e-05" in out, (out, err)
+        else:
+            assert code == 1 and missing in err, (out, err)
 
 
 def test_main_outside_signoff_fails(tmp_path, monkeypatch, capsys):

@@ -3,7 +3,8 @@
 A command bench of its own (make crossing-ideal, outside CI). It reads the
 extracted netlist that signoff gives ($SIGNOFF_NETLIST), replaces each
 sg13_hv_nmos whose gate is on RESET by a voltage-controlled switch between its
-drain and source, closed while RESET is above VDD/2, and runs the crossing deck
+drain and source, closed while RESET is above 1.65 V (half of the 3.3 V that
+the deck drives RESET to at tt), and runs the crossing deck
 on it with ngspice in $SIGNOFF_DIR. The switch has no junction and no gate
 capacitance, so the run leaves out what the reset devices add to the inner
 nodes and keeps every extracted resistor and capacitor of the array.
@@ -17,12 +18,14 @@ import sys
 from pathlib import Path
 
 from taucap import tech
+from taucap.analysis.crossing import NAMES
+from taucap.analysis.weights import WeightError, read_log
 
 DEVICE = "sg13_hv_nmos"
 MODEL = "reset_ideal"
-# closed well above the inner nodes' few fF (1 kOhm and 10 fF give 10 ps), open at 1e15 Ohm as the deck's switches
+# 1 kOhm on, so that an inner node of a few fF resets in about 10 ps; 1e15 Ohm off,
+# as the deck's own switches
 MODEL_LINE = f".model {MODEL} sw vt=1.65 vh=0.1 ron=1k roff=1e15"
-FIGURES = ("level512_v", "level768_v", "residual512_lsb", "residual768_lsb")
 GATE = re.compile(r"^RESET(__\S*)?$")
 
 
@@ -78,23 +81,6 @@ def write_deck(deck, header, netlist, folder):
     return folder / "run.sp", count
 
 
-def figures(text):
-    """The four figures that the deck prints, each once and a number."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match[1] in FIGURES:
-            if match[1] in found:
-                raise StudyError(f"{match[1]} is printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise StudyError(f"{match[1]} has no number: {line.strip()!r}") from None
-    if missing := [name for name in FIGURES if name not in found]:
-        raise StudyError(f"the run printed no {', '.join(missing)}")
-    return found
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck", help="the crossing deck, benches/crossing_tran.sp or a copy of it")
@@ -113,11 +99,11 @@ def main(argv=None):
         (folder / "ngspice.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise StudyError(f"ngspice ended with {result.returncode}; see {folder / 'ngspice.log'}")
-        found = figures(result.stdout)
-    except (StudyError, tech.KitError, OSError) as error:
+        found = read_log(result.stdout, NAMES, "ngspice's output")
+    except (StudyError, WeightError, tech.KitError, OSError) as error:
         print(f"ideal_reset: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
+    for name in NAMES:
         print(f"{name} = {found[name]:.10g}")
     return 0
 

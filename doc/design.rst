@@ -609,8 +609,9 @@ the bits.
 The misses are a systematic error of the extracted array at the major
 carries, and the loop on the ``.ac`` weights cannot show them. The
 transistor-level ``carry`` bench and its ``carry_model`` row (0.1 LSB) must
-hold them when ``tc_frontend`` exists. The miss stays on ``signoff/pending``
-as ``study:crossing_tran``. The checks of ``taucap.analysis.crossing`` (0.05
+hold them when ``tc_frontend`` exists. The miss is written into the reason of
+the pending row ``frontend:spec:carry_model`` on ``signoff/pending``, since the
+locked list admits no new project row. The checks of ``taucap.analysis.crossing`` (0.05
 LSB and 0.01 LSB) are not changed.
 
 Areas

@@ -113,13 +113,14 @@ crossing-ideal: all
 	    'command = "$(PYTHON) -m taucap.analysis.ideal_reset build/crossing_ideal$(if $(TIGHT),_tight)/crossing_tran.sp"',command.log)
 
 # Drain capacitance and off current of one reset nmos at tt over the inner node's
-# range, outside CI; the kit's .spiceinit goes beside the deck.
-PDK_ROOT ?= /opt/pdk
+# range, outside CI; the kit's .spiceinit goes beside the deck, found as taucap.tech finds it.
 reset-cap:
 	rm -rf build/reset_cap
 	mkdir -p build/reset_cap
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/reset_cap/
-	cd build/reset_cap && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b ../../benches/reset_drain_cap.sp > run.log 2>&1
+	$(PYTHON) -c 'import shutil; from taucap import tech; shutil.copy(tech.kit_path(tech.SPICEINIT_FILE), "build/reset_cap")'
+	kit=$$($(PYTHON) -c 'from taucap import tech; print(tech.KIT)') && \
+	root=$$($(PYTHON) -c 'from taucap import tech; print(tech.pdk_root())') && \
+	cd build/reset_cap && PDK=$$kit PDK_ROOT=$$root ngspice -b ../../benches/reset_drain_cap.sp > run.log 2>&1
 	grep -E '^(vd = |ramp at)' build/reset_cap/run.log > build/reset_cap/result.txt; cat build/reset_cap/result.txt
 	test $$(grep -c 'cdrain_ff = [0-9]' build/reset_cap/result.txt) -eq 10
 

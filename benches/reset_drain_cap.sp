@@ -27,8 +27,8 @@ foreach vd 0 0.375 0.75 1.125 1.5 1.875 2.25 2.625 3.0
 end
 
 * A second simulation of the capacitance at 0.75 V: the drain ramps at 1 V/us,
-* and the current it draws, less nothing for the off current (under 1 fA against
-* about 200 pA), over the slope is the capacitance.
+* and the current it draws over the slope is the capacitance. The off current
+* (under 1 fA against about 200 pA) is left in that current.
 alter vd dc = 0
 tran 5n 3u
 meas tran iramp find i(vd) at=0.75u

@@ -133,3 +133,17 @@ def test_histogram_shows_a_value_past_the_limit_beyond_its_line():
     bars = sorted(x for x in map(float, re.findall(r'<rect x="([0-9.]+)"', svg)) if x < 340)
     assert len(bars) == 2
     assert bars[0] < limit_x < bars[1]
+
+
+@pytest.mark.parametrize("worst", [0.51, 0.8])
+def test_histogram_puts_a_value_just_past_the_limit_right_of_its_line(worst):
+    # 0.51 against a limit of 0.5 once shared a bar with 0.49 that began left of the line
+    results = [{"dnl": 0.49, "inl": 0.1}, {"dnl": 0.5, "inl": 0.1}, {"dnl": worst, "inl": 0.1}]
+    svg = mc.histogram_svg(results, BOUNDS, "test")
+    limit_x = float(re.search(r'<line x1="([0-9.]+)"[^>]*stroke="red"', svg)[1])
+    bars = sorted((float(x), float(w)) for x, w in re.findall(r'<rect x="([0-9.]+)" y="[0-9.]+" width="([0-9.]+)"', svg)
+                  if float(x) < 340)
+    # 0.49 and 0.5 (the limit itself passes) share the last bar left of the line
+    assert len(bars) == 2
+    assert bars[0][0] + bars[0][1] <= limit_x + 0.05
+    assert bars[1][0] >= limit_x - 0.05

@@ -172,11 +172,24 @@ def table_text(run, count, rows, carries, shares, first):
     return "\n".join(lines) + "\n"
 
 
+def _bin(value, limit, bins):
+    """Index of value's bar when bins bars of limit / bins span 0 to the limit.
+
+    The side of the limit is decided by comparing with the limit itself, so
+    rounding in the division cannot move a value across the line."""
+    index = math.ceil(value * bins / limit) - 1
+    if value <= limit:
+        return min(max(index, 0), bins - 1)
+    return max(index, bins)
+
+
 def histogram_svg(results, bounds, run, bins=25):
     """Two histograms side by side, worst |DNL| and worst |INL|, each with its limit marked.
 
-    The axis runs to the larger of the limit and the worst value, so a value past
-    the limit is drawn right of the limit's line."""
+    The limit falls on the edge after the first bins bars, each bar holding the
+    values above its left edge up to its right one, so a value at the limit is
+    drawn left of the limit's line and any value past it right of the line; bars
+    are added past the limit until the worst value has one."""
     width, height, pad = 340, 220, 40
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{2 * width}" height="{height + 45}" '
              f'font-family="sans-serif" font-size="11">',
@@ -186,14 +199,16 @@ def histogram_svg(results, bounds, run, bins=25):
     for panel, (key, name) in enumerate((("dnl", "worst |DNL| (LSB)"), ("inl", "worst |INL| (LSB)"))):
         values = [result[key] for result in results]
         limit = bounds[key]
-        top = max(limit, max(values))
-        counts = [0] * bins
-        for value in values:
-            counts[min(int(value / top * bins), bins - 1)] += 1
+        indices = [_bin(value, limit, bins) for value in values]
+        count_of_bars = max(bins, max(indices) + 1)
+        top = limit * count_of_bars / bins
+        counts = [0] * count_of_bars
+        for index in indices:
+            counts[index] += 1
         tallest = max(counts)
         x0, y0 = panel * width + pad, height - pad
         plot_w, plot_h = width - 1.5 * pad, height - 1.8 * pad
-        bar = plot_w / bins
+        bar = plot_w / count_of_bars
         for index, count in enumerate(counts):
             if count:
                 h = plot_h * count / tallest

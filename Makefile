@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
 
-.PHONY: all test check signoff sizing netlists clean tran crossing crossing-ideal reset-cap mc500
+.PHONY: all test check signoff sizing netlists clean tran crossing crossing-ideal reset-cap mc500 reduce-check
 
 all: $(GDS) $(NETLISTS)
 
@@ -135,6 +135,29 @@ mc500: all
 	    --out build/mc500 > build/mc500.txt 2>&1 || { tail -20 build/mc500.txt; exit 1; }
 	$(PYTHON) -m taucap.analysis.mc build/mc500/spec/linearity --samples $(MC_SAMPLES) \
 	    --run "$(MC_RUN)" --table doc/mc500.rst --plot doc/mc500.svg
+
+# One shortened conversion on the full and on the reduced tc_dac at tt, outside
+# CI: five inputs, the five full runs side by side, and the reduced runs again at
+# tenfold tighter tolerances. Then the time of a 2 us conversion on the reduced
+# array alone, at tt and at ss_hot, one run after the other.
+REDUCE_CHECK := build/reduce_check
+reduce-check: all
+	rm -rf $(REDUCE_CHECK)
+	mkdir -p $(REDUCE_CHECK)
+	printf '%s\n' 'include = "signoff/frontend.toml"' '' \
+	    '[[bench]]' 'name = "reduce_check"' 'cell = "tc_dac"' \
+	    'command = "$(PYTHON) -m taucap.analysis.reduce_check check --report $(REDUCE_CHECK)/check.txt"' \
+	    'minutes = 120' '' \
+	    '[[bench]]' 'name = "reduce_speed"' 'cell = "tc_dac"' \
+	    'command = "$(PYTHON) -m taucap.analysis.reduce_check speed"' \
+	    > $(REDUCE_CHECK)/reduce_check.toml
+	$(SIGNOFF) sim $(REDUCE_CHECK)/reduce_check.toml reduce_check --corner tt --samples 0 -j 1 \
+	    --out $(REDUCE_CHECK)/check > $(REDUCE_CHECK)/check_sim.txt 2>&1 || { tail -20 $(REDUCE_CHECK)/check_sim.txt; exit 1; }
+	$(SIGNOFF) sim $(REDUCE_CHECK)/reduce_check.toml reduce_speed --corner tt,ss_hot --samples 0 -j 1 \
+	    --out $(REDUCE_CHECK)/speed > $(REDUCE_CHECK)/speed_sim.txt 2>&1 || { tail -20 $(REDUCE_CHECK)/speed_sim.txt; exit 1; }
+	cat $(REDUCE_CHECK)/check.txt $(REDUCE_CHECK)/check_sim.txt $(REDUCE_CHECK)/speed_sim.txt
+	for corner in tt ss_hot; do echo "$$corner:"; \
+	    cat $(REDUCE_CHECK)/speed/spec/reduce_speed/$$corner/command.log; done
 
 sizing:
 	$(PYTHON) -m taucap.sizing

@@ -19,6 +19,7 @@ from pathlib import Path
 
 from taucap import tech
 from taucap.analysis.crossing import NAMES
+from taucap.analysis.spice import logical_lines
 from taucap.analysis.weights import WeightError, read_log
 
 DEVICE = "sg13_hv_nmos"
@@ -33,21 +34,10 @@ class StudyError(RuntimeError):
     """The netlist, the deck or the run cannot give the study's figures."""
 
 
-def logical_lines(text):
-    """The netlist's lines with every '+' continuation joined to the line before it."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def replace_reset(text):
     """The netlist with every reset nmos made an ideal switch; returns (text, count)."""
     out, count = [], 0
-    for number, line in enumerate(logical_lines(text), 1):
+    for number, line in logical_lines(text):
         words = line.split()
         if DEVICE not in words:
             out.append(line)

@@ -5,31 +5,18 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from taucap.analysis.spice import number
 from taucap.primitives.dac_placement import bit_counts
 
 DEFAULT_NETLIST = "build/signoff/frontend/netlists/tc_dac.spice"
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 
 class NetlistError(RuntimeError):
     """The extracted netlist cannot be read."""
 
 
-def _number(word):
-    try:
-        return float(word)
-    except ValueError:
-        pass
-    if word and word[-1].lower() in UNITS:
-        try:
-            return float(word[:-1]) * UNITS[word[-1].lower()]
-        except ValueError:
-            pass
-    return math.nan
-
-
 def _value(word):
-    value = _number(word)
+    value = number(word)
     if not math.isfinite(value) or value < 0:
         raise NetlistError(f"{word!r} is not a capacitance")
     return value
@@ -39,12 +26,12 @@ def wiring(text):
     """{net: farads} of the extracted C lines, each net's pieces (NET__*) taken as the net."""
     totals = defaultdict(float)
     found = 0
-    for number, line in enumerate(text.splitlines(), 1):
+    for index, line in enumerate(text.splitlines(), 1):
         if not line[:1] in ("C", "c"):
             continue
         words = line.split()
         if len(words) < 4:
-            raise NetlistError(f"line {number}: a capacitor needs two nodes and a value: {line!r}")
+            raise NetlistError(f"line {index}: a capacitor needs two nodes and a value: {line!r}")
         first, second = (word.split("__")[0] for word in words[1:3])
         value = _value(words[3])
         found += 1

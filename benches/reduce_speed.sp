@@ -71,7 +71,7 @@ Rb10 b10_switched b10 {r_b10}
 set num_threads=1
 set numdgt=10
 save v(top)
-tran 1n 2u
+tran 0.5n 2u
 let top_end = v(top)[length(time) - 1]
 print top_end
 

@@ -45,3 +45,34 @@ our layout check (``ring_gap``, ``tie_float``) on their copies.
 The faults take about as long on 2 cores as on 8, and the spec check 2.4 times
 as long. The 2-core total is 21.2 minutes against the 55 minutes that CI may
 take.
+
+Reduced conversion
+------------------
+
+The transient benches run on the reduced ``tc_dac`` (design notes, Reduced
+array for transient benches), and the plan allows 1.5 s of one core for a
+conversion. ``benches/reduce_speed.sp`` is one: reset, track and sample, then
+B7 to B10 switched between VSS and VREF at 10 MHz until 2 us, with Gear at
+reltol 1e-4 and vntol 1e-7 and the step capped at 0.5 ns. ``make
+reduce-check`` runs it three times in a row at tt and at ss_hot on this 8-core
+machine, with no other simulation running, and takes the median. We ran the
+same step a second time right after, because the first tt runs were twice as
+slow as every other run with the same number of time points.
+
+=====================================  ======  ==================  ======
+Run, commit 5867c55                    Corner  Three runs (s)      Median
+=====================================  ======  ==================  ======
+``make reduce-check``                  tt      2.11, 1.96, 2.11    2.11
+``make reduce-check``                  ss_hot  1.06, 1.38, 1.06    1.06
+its speed step again                   tt      1.00, 0.99, 1.12    1.00
+its speed step again                   ss_hot  0.96, 0.96, 0.95    0.96
+=====================================  ======  ==================  ======
+
+Each run takes about 5,730 accepted and 200 rejected time points and 13,400
+iterations for 166 equations, and ngspice's own statistics put three quarters
+of the time in loading the devices. In an earlier ``make reduce-check`` on
+commit 65204cf, with the step capped at 1 ns, the conversion took 0.82 s at
+both corners. The
+target is met in three of the four medians, and the tt median of the first
+run is the one that misses it. A bench of 128 conversions at three corners
+then takes about 6 minutes of one core.

@@ -614,6 +614,144 @@ the pending row ``frontend:spec:carry_model`` on ``signoff/pending``, since the
 locked list admits no new project row. The checks of ``taucap.analysis.crossing`` (0.05
 LSB and 0.01 LSB) are not changed.
 
+Reduced array for transient benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full RC extraction of ``tc_dac`` holds 198,046 resistors, 18,823
+capacitors and 3,238 devices (2,048 MIMs of the bits, 166 dummy MIMs and 1,024
+reset nmos). A transient on it is far too slow for the benches still to come:
+the shortened conversion of ``make reduce-check`` below takes about 95 s of one
+core on it, and ``make tran`` about 31 minutes a corner. Every transient bench
+therefore runs on a reduction, which ``python3 -m taucap.analysis.reduce
+NETLIST -o OUT`` writes with the subcircuit's name and ports:
+
+- An inner node is a net that MIMs join to ``TOP`` and to one plate net, with
+  one reset nmos to ``VRST`` (gate on ``RESET``, bulk on ``VSS``). It is found
+  from the netlist alone, and a net that fits no bit stops the reduction with
+  its name, as does a MIM with a terminal on no known net.
+- The inner nodes of a bit merge into one node, where their capacitances to
+  every other net agree to 10 aF. Their MIMs merge into one ``cap_cmim`` a half
+  with ``m``, and their reset devices into one ``sg13_hv_nmos`` with ``m``. A
+  reset device whose source sits on the inner node is written the other way
+  round when its drain and source areas and perimeters are equal.
+- The dummies' MIMs, which have both plates on ``VSS``, become one instance
+  with ``m``.
+- Each port net's wiring capacitance is lumped at one node, with one
+  capacitor for each pair of nets, and the net's first-moment resistance
+  m2/Ctot^2 sits between the port and that node. Y(s) = s Ctot - s^2 m2 + ...
+  is the admittance at the port with every other net held and the inner nodes
+  floating, so a capacitor to an inner node k counts as C (1 - Ck,net / Ck).
+  The net's resistors are taken out node by node with the star-mesh transform,
+  which gives m2 on meshes as well as on trees.
+- Everything else (other subcircuits, and devices with their own nets) is
+  written as it was read, and a device outside the array that touches a port
+  net is joined at the port.
+
+On the extraction of the run below (commit 5867c55, tt) the reduction keeps 40
+nodes, 14 resistors, 156 capacitors and 34 devices, and takes about 1 s.
+
+======  ======  =========  ==========  ===========
+Net     Pieces  R (Ohm)    Ctot (fF)   R Ctot (ps)
+======  ======  =========  ==========  ===========
+TOP     1032    1.912      7936.9      15.2
+B0      2       52.30      72.5        3.8
+B1      2       160.4      131.0       21.0
+B2      4       27.48      152.6       4.2
+B3      8       33.10      220.0       7.3
+B4      13      32.85      231.2       7.6
+B5      22      27.31      361.8       9.9
+B6      41      52.33      523.5       27.4
+B7      80      57.03      895.6       51.1
+B8      156     38.91      1603.7      62.4
+B9      312     49.84      2934.3      146
+B10     625     32.91      5526.2      182
+RESET   1266    32.23      1646.2      53.1
+VRST    1266    27.39      1545.4      42.3
+VSS     2741    0          11516.5     0
+======  ======  =========  ==========  ===========
+
+Ctot counts each MIM through its floating inner node, about half a unit, so
+B10's 5.5 pF is less than the 7.5 pF that it would be with its inner nodes
+held. Magic puts every capacitance to ``VSS`` on the ``VSS`` port node itself,
+so ``VSS`` needs no resistance. On the three-section ladder of
+``tests/cases/reduce_ladder.spice`` the command gives 140/9 = 15.56 Ohm, and
+not the mean path resistance of 20 Ohm.
+
+The ``reduce`` bench (``python3 -m taucap.analysis.reduce_weights``, a
+``command`` bench on ``tc_dac``) reduces ``$SIGNOFF_NETLIST``, runs
+``benches/linearity.sp`` on the full and on the reduced network, and prints
+``weight_error_lsb``, the largest difference over the driven and the floating
+set in LSB of the full driven sum, with the weight that gives it in its log.
+Its row ``reduce_weights`` holds it at 0.01 LSB at the three corners. One
+detail of the ``.ac`` deck matters here. With the reset devices off, an inner
+node's operating point is set by ngspice's ``rshunt`` (1e12 Ohm on every node)
+against the device's leakage, so the inner nodes sit at about 3 mV at tt. A
+merged node has one ``rshunt`` for what were four nodes a cell, and sits
+tens of mV higher, where its drain junction has less capacitance. The
+first try of the bench therefore gave B10 0.305 fF (0.067 LSB) too much. The
+bench now gives each merged node resistors to ground that restore the ties of
+the nodes merged into it, and the difference fell to 0.0003 fF. Those
+resistors are in the bench's copy only, never in the reduced netlist that the
+transient benches use, since there the reset sets the inner nodes. At the
+three corners ``signoff sim signoff/frontend.toml reduce`` on commit 5867c55
+gave:
+
+=======  ================  ==============
+Corner   weight_error_lsb  Largest at
+=======  ================  ==============
+tt       0.00013849        driven9 (B9)
+ss_hot   0.00014018        driven10 (B10)
+ff_cold  0.00013676        driven9 (B9)
+=======  ================  ==============
+
+The reduction is deterministic, so a transient bench uses exactly the network that
+this row checked and never solves the full one again.
+
+``make reduce-check`` runs one shortened conversion (``benches/reduce_check.sp``)
+at tt on both networks: reset, track, sample, the MSB test with B10 floating,
+B9 at VREF and the rest at VSS, and then B10 joined to VREF or VSS. The
+switches are ideal ``sw`` elements in series with resistors, 300 Ohm for
+``TOP`` and 100 Ohm x 512 / cells for a plate, at most 5 kOhm. The five full
+runs run side by side, one core each, and the reduced runs then run again with
+reltol and vntol ten times tighter. The table is from the run on commit
+5867c55 (VREF 3.0 V):
+
+=======  ============  =========  ========  ========  ==========  ========  =======
+VIN (V)  Full TOP (V)  Reduced    Residual  Tighter   B10 5 ns    Full (s)  Reduced
+                       TOP (V)    (LSB)     (LSB)     after (mV)            (s)
+=======  ============  =========  ========  ========  ==========  ========  =======
+0.000    2.0060829     2.0060786  -0.00022  +0.00012  +0.020      94.9      0.24
+0.750    1.7531692     1.7531679  +0.00009  +0.00034  +0.009      106.1     0.42
+1.500    1.5001565     1.5001581  +0.00036  +0.00243  -0.785      104.5     0.44
+2.250    1.2470602     1.2470639  -0.00013  +0.00273  -0.516      105.5     0.44
+3.000    0.9938910     0.9938974  -0.00010  +0.00178  -0.029      104.3     0.43
+=======  ============  =========  ========  ========  ==========  ========  =======
+
+The residual is the reduced held value less the full one, once the straight
+line that fits those differences best is taken out, in LSB at ``TOP``
+(0.9885 mV, from the slope of the full network's held values). It stays
+under 0.0004 LSB, so the reduction adds far less than the 0.01 LSB that
+bounds its harmonics near -90 dBc. B10 is within 0.8 mV of the full
+network 5 ns after it is joined again, against 2 mV allowed. The tenfold
+tighter run moves a held value by at most 0.0028 LSB.
+
+Every transient bench on the reduced array integrates with Gear at reltol 1e-4
+and vntol 1e-7, with the time step capped at 0.5 ns (``tran 0.5n``), as
+``benches/reduce_check.sp`` does. The time of a conversion is in the CI budget.
+
+A bench that needs the array follows one pattern. It is a ``command`` bench
+whose cells are the extracted cells that it needs, beside ``tc_dac``. It reads
+``$SIGNOFF_NETLIST``, writes the reduction of the ``tc_dac`` subcircuit in it
+into ``$SIGNOFF_DIR`` (``taucap.analysis.reduce.reduce_file``; the other
+cells pass through unchanged), includes ``$SIGNOFF_HEADER`` and that file in
+its deck, runs ngspice there with the kit's ``.spiceinit`` beside the deck,
+and prints its figures as ``name = number``. The stress bench of the switches
+follows it first. The carry bench, when ``tc_frontend`` is drawn, compares its
+transistor-level levels with the behavioural loop fed by the weights of the
+same reduced network, solved by ``benches/linearity.sp``, so that the
+reduction's own error (at most the ``reduce_weights`` row) does not show up as
+a carry error.
+
 Areas
 ~~~~~
 
@@ -644,4 +782,15 @@ The loop's figures leave that out, and the ``carry`` bench must hold it at
 transistor level. The rows ``dnl`` and ``inl`` and the fault ``c9_short``
 stay pending with 'tool:' reasons, and their stand-in rows hold. The transient check of the weights (Transient check of the
 weights) runs outside CI; ``make tran`` must be run again by hand after a change
-to the array.
+to the array, and so must ``make reduce-check``.
+
+In the ``.ac`` bench of the weights the inner nodes sit where ngspice's
+``rshunt`` puts them, about 3 mV at tt, and not at the level that a reset
+leaves. Their junctions then carry a little more capacitance than in a
+conversion. We have not checked whether this accounts for the 0.11 % by which
+the transient weights of ``make tran`` exceed the ``.ac`` ones.
+
+The reduction handles nets that are ports of the reduced subcircuit. In the
+flat extraction of ``tc_frontend``, ``TOP`` and the plates will be inner nets
+of the block, and the reduction will need the point where each enters the
+array before it can place the first-moment resistance there.

@@ -257,3 +257,63 @@ from ``.ci/run`` on commit 238ba83 (design notes, Results of the loop).
        0.0060 LSB at tt, and over the 500 samples of ``make mc500`` the DNL of
        codes 511 and 512 spreads as the hand sigma of independent pairs
        (``doc/mc500.rst``).
+
+Review of the reduced array
+---------------------------
+
+The full extraction of ``tc_dac`` is far too slow for transient benches, so
+each bit is lumped and each net keeps its first-moment resistance (design notes,
+Reduced array for transient benches). The review of that step gave R1 to R4.
+The figures here come from the runs that the design notes name there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A self-check at 1e-4 of the weights' sum (0.47 fF, about 0.1 LSB) would
+       let the reduction take the whole ``carry_model`` limit, and would pass a
+       reader that dropped the coupling into B10.
+     - blocks carry_model
+     - Every weight of the driven and the floating set within 0.01 LSB (1e-5
+       of the sum), cells of a bit merged only where their capacitances agree
+       to 10 aF, and the carry bench's loop fed by the reduced network's own
+       weights.
+     - The ``reduce`` bench and its row ``reduce_weights`` in
+       ``signoff/frontend.toml`` (at most 0.00014 LSB at the three corners),
+       and ``test_one_weight_off_by_a_hundredth_of_an_lsb`` (0.011 and 0.009
+       LSB on B10 and B0 driven, B9 and B0 floating) and
+       ``test_cells_with_different_capacitances_stay_apart`` in
+       ``tests/test_reduce.py``. The carry bench is not built; it comes with
+       ``tc_frontend``.
+   * - R2
+     - The self-check run in every linearity sample fails about 16 % of them,
+       because the full network has mismatch and the reduced one has none; run
+       in every transient bench it adds the full solve to about 46 runs.
+     - blocks dnl_mc, inl_mc, enob
+     - A bench of its own, ``reduce``, at the three corners without mismatch.
+       The reduction is deterministic, so the transient benches use the
+       network that it checked.
+     - The ``reduce`` row, which CI runs at three corners and no samples, and
+       its time in the CI budget.
+   * - R3
+     - The fence alone cannot raise g to 0.83: at most 2.8 fF of the 4.9 fF on
+       each inner node moves into CiB, so W reaches 5.79 pF and g 0.73.
+     - costs margin
+     - Quote 0.73 for the fence, and 0.83 only if the Metal4 plane moves to Bi
+       too, with VSS between a Bi plane and any other bit's Metal3 track.
+     - Open: the 32 x 32 extraction before the array is redrawn belongs to the
+       area work, which is not started.
+   * - R4
+     - A residue of 0.01 LSB at five inputs after offset and gain allows about
+       -93 dBc of harmonics, not -100.
+     - cosmetic
+     - ``make reduce-check`` bounds what the reduction adds to THD near
+       -90 dBc, still 20 dB inside the thd row.
+     - ``make reduce-check`` and its table in the design notes (residue at
+       most 0.0004 LSB).

@@ -46,6 +46,12 @@ The faults take about as long on 2 cores as on 8, and the spec check 2.4 times
 as long. The 2-core total is 21.2 minutes against the 55 minutes that CI may
 take.
 
+The ``reduce`` bench came after these times. It runs once at each corner and
+no samples: the reduction of the extracted array, then ``.ac`` solves of the
+full and of the reduced network. In ``.ci/run`` on commit da5294e, on 8 cores,
+each of its three runs took 13 to 14 s, and signoff reported 163 s for the
+spec check and 708 s for the faults.
+
 Reduced conversion
 ------------------
 

@@ -733,7 +733,9 @@ line that fits those differences best is taken out, in LSB at ``TOP``
 under 0.0004 LSB, so the reduction adds far less than the 0.01 LSB that
 bounds its harmonics near -90 dBc. B10 is within 0.8 mV of the full
 network 5 ns after it is joined again, against 2 mV allowed. The tenfold
-tighter run moves a held value by at most 0.0028 LSB.
+tighter run moves a held value by at most 0.0028 LSB. ``make reduce-check``
+fails when a residual or the move of the tighter run passes 0.01 LSB, or B10
+is more than 2 mV off.
 
 Every transient bench on the reduced array integrates with Gear at reltol 1e-4
 and vntol 1e-7, with the time step capped at 0.5 ns (``tran 0.5n``), as

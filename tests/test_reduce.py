@@ -294,3 +294,25 @@ def test_the_tight_deck_differs_in_its_tolerances_only():
     assert ".param vin=0.75\n" in normal
     assert [line for line in tight.splitlines() if line not in normal.splitlines()] == [
         ".option klu noinit method=gear reltol=1e-5 vntol=1e-8"]
+
+
+def passing():
+    return {"held_residual_lsb": 0.0004, "tight_move_lsb": 0.003, "b10_edge_mv": 0.8}
+
+
+def test_the_check_passes_inside_its_limits():
+    assert reduce_check.misses(passing()) == []
+
+
+@pytest.mark.parametrize("name, value", [("held_residual_lsb", 0.0101), ("tight_move_lsb", 0.0101),
+                                         ("b10_edge_mv", 2.01), ("held_residual_lsb", float("nan"))])
+def test_a_figure_just_past_its_limit_fails_the_check(name, value):
+    figures = passing()
+    figures[name] = value
+    assert [miss.split(" = ")[0] for miss in reduce_check.misses(figures)] == [name]
+
+
+def test_a_missing_figure_fails_the_check():
+    figures = passing()
+    del figures["b10_edge_mv"]
+    assert reduce_check.misses(figures) == ["b10_edge_mv = nan is past 2"]

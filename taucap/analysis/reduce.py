@@ -1,13 +1,4 @@
-"""Reduced extracted array for transient benches: each bit of tc_dac lumped, each net behind its first-moment resistance.
-
-An inner node is recognised from the netlist alone: MIMs join it to TOP and to one
-plate net, and one reset nmos joins it to VRST. The cells of a bit are merged into
-one node with their MIMs and reset devices taken with m, cells whose capacitances
-differ being kept apart. Each net of the subcircuit's ports keeps its wiring
-capacitance, lumped at one node, and the resistance m2 / Ctot^2 between its port
-and that node, where Y(s) = s Ctot - s^2 m2 + ... is the admittance at the port
-with every other net held. Everything else in the file is written as it was read.
-"""
+"""Reduced extracted array for transient benches: each bit of tc_dac lumped, each net behind its first-moment resistance."""
 import argparse
 import heapq
 import math
@@ -71,21 +62,21 @@ def net_of(node):
     return node.split("__")[0]
 
 
-def _element(words, number_, kind):
+def _element(words, line_number, kind):
     if len(words) != 4:
-        raise ReduceError(f"line {number_}: a {kind} needs a name, two nodes and a value: {' '.join(words)!r}")
+        raise ReduceError(f"line {line_number}: a {kind} needs a name, two nodes and a value: {' '.join(words)!r}")
     value = number(words[3])
     if not math.isfinite(value) or value < 0:
-        raise ReduceError(f"line {number_}: {words[0]} = {words[3]!r} is not a {kind} value")
-    return Element(words[0], words[1], words[2], value, number_)
+        raise ReduceError(f"line {line_number}: {words[0]} = {words[3]!r} is not a {kind} value")
+    return Element(words[0], words[1], words[2], value, line_number)
 
 
-def _device(words, number_):
+def _device(words, line_number):
     named = [index for index, word in enumerate(words) if "=" in word]
     end = named[0] if named else len(words)
     if end < 3 or any("=" not in word for word in words[end:]):
-        raise ReduceError(f"line {number_}: cannot read the instance {' '.join(words)!r}")
-    return Device(words[0], words[1:end - 1], words[end - 1], words[end:], number_)
+        raise ReduceError(f"line {line_number}: cannot read the instance {' '.join(words)!r}")
+    return Device(words[0], words[1:end - 1], words[end - 1], words[end:], line_number)
 
 
 def parse(text, cell=CELL):
@@ -93,7 +84,7 @@ def parse(text, cell=CELL):
     before, after, inside = [], [], None
     resistors, capacitors, devices = [], [], []
     name, ports = None, []
-    for number_, line in logical_lines(text):
+    for line_number, line in logical_lines(text):
         words = line.split()
         if inside is None:
             if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -110,13 +101,13 @@ def parse(text, cell=CELL):
         if words[0].lower() == ".ends":
             inside = False
         elif kind == "R":
-            resistors.append(_element(words, number_, "resistor"))
+            resistors.append(_element(words, line_number, "resistor"))
         elif kind == "C":
-            capacitors.append(_element(words, number_, "capacitor"))
+            capacitors.append(_element(words, line_number, "capacitor"))
         elif kind == "X":
-            devices.append(_device(words, number_))
+            devices.append(_device(words, line_number))
         else:
-            raise ReduceError(f"line {number_}: cannot read {line.strip()!r}")
+            raise ReduceError(f"line {line_number}: cannot read {line.strip()!r}")
     if inside is None:
         raise ReduceError(f"no .subckt {cell} in the netlist")
     if inside:
@@ -510,15 +501,15 @@ def reduce(netlist, kit=tech.KIT):
             continue
         pairs[tuple(sorted((first, second)))] += capacitor.value
     for index, ((first, second), value) in enumerate(sorted(pairs.items())):
-        out.append(f"C{index} {first} {second} {value:.6g}")
+        out.append(f"C{index} {first} {second} {value:.10g}")
         capacitor_count += 1
 
     if others or kept_resistors or kept_capacitors:
         out.append("* outside the array, as extracted; a terminal on a port net is placed at the port")
         for resistor in kept_resistors:
-            out.append(f"{resistor.name} {resistor.first} {resistor.second} {resistor.value:.6g}")
+            out.append(f"{resistor.name} {resistor.first} {resistor.second} {resistor.value:.10g}")
         for capacitor in kept_capacitors:
-            out.append(f"{capacitor.name} {capacitor.first} {capacitor.second} {capacitor.value:.6g}")
+            out.append(f"{capacitor.name} {capacitor.first} {capacitor.second} {capacitor.value:.10g}")
         for device in others:
             terminals = [net_of(node) if net_of(node) in port_set else node for node in device.nodes]
             if any(net_of(node) in cells for node in device.nodes):

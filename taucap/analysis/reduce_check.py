@@ -1,11 +1,4 @@
-"""make reduce-check: one shortened conversion on the full and on the reduced tc_dac, and the reduced conversion's speed.
-
-A command bench (cell tc_dac) outside CI. In check mode it runs
-benches/reduce_check.sp at five inputs on the full extraction and on its
-reduction, the five full runs side by side, and the reduced ones again at
-tenfold tighter reltol and vntol. In speed mode it times benches/reduce_speed.sp
-on the reduction alone.
-"""
+"""make reduce-check: one shortened conversion on the full and on the reduced tc_dac, and the reduced conversion's speed."""
 import argparse
 import math
 import os
@@ -30,6 +23,9 @@ TIGHT_LINE = ".option klu noinit method=gear reltol=1e-5 vntol=1e-8"
 CHECK_NAMES = ("top_held", "b10_edge", "top_final")
 # fractions of VREF
 INPUTS = (0.0, 0.25, 0.5, 0.75, 1.0)
+# what the check allows: held values after offset and gain, and the tighter run, in
+# LSB; B10 5 ns after its edge, in mV
+LIMITS = {"held_residual_lsb": 0.01, "tight_move_lsb": 0.01, "b10_edge_mv": 2.0}
 STATISTICS = re.compile(r"^(Total elapsed time|Total analysis time|Transient load time|Transient factor time|"
                         r"Transient solve time|Transient trunc time|Accepted timepoints|Rejected timepoints|"
                         r"Transient iterations|Circuit Equations)\b.*", re.M)
@@ -145,6 +141,16 @@ def check(jobs):
                    "reduced_seconds": max(seconds["reduced", index] for index in range(len(inputs)))}
 
 
+def misses(figures):
+    """The figures of a check that are past their limits, as sentences."""
+    found = []
+    for name, limit in LIMITS.items():
+        value = figures.get(name, math.nan)
+        if not value <= limit:
+            found.append(f"{name} = {value:.6g} is past {limit:g}")
+    return found
+
+
 def speed(repeats=3):
     """The conversion runs repeats times, one after the other, and its time is their median."""
     netlist, header, folder, vref = environment()
@@ -180,6 +186,9 @@ def main(argv=None):
         Path(args.report).write_text("\n".join(lines) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.mode == "check" and (found := misses(figures)):
+        print(f"reduce_check: {'; '.join(found)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,10 +1,4 @@
-"""The reduce bench: both weight sets of the linearity bench on the full and on the reduced tc_dac.
-
-A command bench (cell tc_dac). It reduces $SIGNOFF_NETLIST with
-taucap.analysis.reduce, runs benches/linearity.sp on both networks in
-$SIGNOFF_DIR and prints weight_error_lsb, the largest difference of a weight in
-LSB of the full network's driven sum.
-"""
+"""The reduce bench: both weight sets of the linearity bench on the full and on the reduced tc_dac."""
 import math
 import os
 import re

@@ -32,6 +32,7 @@ make crossing   # transient levels of codes 512 and 768 against the SAR loop's (
 make crossing-ideal  # the same with every reset nmos an ideal switch, a study (outside CI)
 make reset-cap  # drain capacitance and off current of one reset nmos at tt (outside CI)
 make mc500      # the linearity bench over 500 mismatch samples, table and histograms into doc/ (outside CI)
+make reduce-check  # a shortened conversion on the full and the reduced tc_dac at tt, and the reduced conversion's time (outside CI)
 ```
 
 `.ci/run` does all of this on a clean clone and prints `signoff/pending`. Every
@@ -49,7 +50,7 @@ nearer package stands in for one.
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
 | `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route, a TOP label on every MIM cell, inner nodes kept in their pair cells and every substrate tie joined to VSS in metal |
-| `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic, the transient crossing and its ideal-reset study) |
+| `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic, the transient crossing and its ideal-reset study, the reduced array for transient benches with its weight check and `make reduce-check`) |
 | `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |
 | `benches/` | ngspice decks with the kit's `.spiceinit` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

@@ -704,6 +704,10 @@ ss_hot   0.00014018        driven10 (B10)
 ff_cold  0.00013676        driven9 (B9)
 =======  ================  ==============
 
+These runs wrote the lumped capacitors to six digits. Since commit 7ffa1ce they
+are written to ten, and ``.ci/run`` on that commit gave 0.000099 LSB at tt,
+0.000038 at ss_hot and 0.000084 at ff_cold.
+
 The reduction is deterministic, so a transient bench uses exactly the network that
 this row checked and never solves the full one again.
 

@@ -10,14 +10,12 @@ capacitance, so the run leaves out what the reset devices add to the inner
 nodes and keeps every extracted resistor and capacitor of the array.
 """
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from taucap import tech
+from taucap.analysis.command import BenchError, run_ngspice, signoff_files, with_includes
 from taucap.analysis.crossing import NAMES
 from taucap.analysis.spice import logical_lines
 from taucap.analysis.weights import WeightError, read_log
@@ -56,19 +54,15 @@ def replace_reset(text):
 
 
 def write_deck(deck, header, netlist, folder):
-    """The study's deck in folder: the bench's deck under the header and the rewritten netlist."""
+    """The study's deck text: the bench's deck under the header and the rewritten netlist, written to folder."""
     deck, header, netlist, folder = Path(deck), Path(header), Path(netlist), Path(folder)
     for path in (deck, header, netlist):
         if not path.is_file():
             raise StudyError(f"{path}: no such file")
     text, count = replace_reset(netlist.read_text(errors="replace"))
     (folder / "cells_ideal_reset.spice").write_text(text)
-    title, body = deck.read_text().split("\n", 1)
-    (folder / "run.sp").write_text(f"{title} (reset nmos replaced by ideal switches)\n"
-                                   f".include {header.resolve()}\n.include cells_ideal_reset.spice\n"
-                                   f"{MODEL_LINE}\n{body}")
-    shutil.copy(tech.kit_path(tech.SPICEINIT_FILE), folder / ".spiceinit")
-    return folder / "run.sp", count
+    return with_includes(deck.read_text(), header, "cells_ideal_reset.spice",
+                         " (reset nmos replaced by ideal switches)", f"{MODEL_LINE}\n"), count
 
 
 def main(argv=None):
@@ -76,21 +70,13 @@ def main(argv=None):
     parser.add_argument("deck", help="the crossing deck, benches/crossing_tran.sp or a copy of it")
     args = parser.parse_args(argv)
     try:
-        names = {name: os.environ.get(f"SIGNOFF_{name}", "") for name in ("NETLIST", "HEADER", "DIR")}
-        if missing := [name for name, value in names.items() if not value]:
-            raise StudyError(f"run under signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
-        folder = Path(names["DIR"])
-        run, count = write_deck(args.deck, names["HEADER"], names["NETLIST"], folder)
+        netlist, header, folder = signoff_files()
+        text, count = write_deck(args.deck, header, netlist, folder)
         print(f"ideal_reset: {count} reset nmos replaced by ideal switches")
         sys.stdout.flush()
-        environment = {**os.environ, "PDK_ROOT": str(tech.pdk_root()), "PDK": tech.KIT}
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True,
-                                env=environment)
-        (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise StudyError(f"ngspice ended with {result.returncode}; see {folder / 'ngspice.log'}")
-        found = read_log(result.stdout, NAMES, "ngspice's output")
-    except (StudyError, WeightError, tech.KitError, OSError) as error:
+        output, _ = run_ngspice(folder, "run.sp", text, "ngspice.log")
+        found = read_log(output, NAMES, "ngspice's output")
+    except (StudyError, BenchError, WeightError, tech.KitError, OSError) as error:
         print(f"ideal_reset: {error}", file=sys.stderr)
         return 1
     for name in NAMES:

@@ -3,8 +3,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +10,7 @@ from pathlib import Path
 
 from taucap import tech
 from taucap.analysis import reduce
+from taucap.analysis.command import BenchError, run_ngspice, signoff_files, with_includes
 from taucap.analysis.weights import WeightError, read_log
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -43,23 +42,12 @@ def deck_text(deck, header, netlist, vin, tight=False):
     body = body.replace(INPUT_LINE + "\n", f".param vin={vin:.10g}\n")
     if tight:
         body = body.replace(OPTION_LINE + "\n", TIGHT_LINE + "\n")
-    return f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}"
+    return with_includes(f"{title}\n{body}", header, Path(netlist).resolve())
 
 
 def simulate(folder, text):
     """Runs one deck in its own folder; returns (ngspice's output, wall seconds)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    shutil.copy(tech.kit_path(tech.SPICEINIT_FILE), folder / ".spiceinit")
-    environment = {**os.environ, "PDK_ROOT": str(tech.pdk_root()), "PDK": tech.KIT}
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    seconds = time.monotonic() - start
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CheckError(f"ngspice ended with {result.returncode}; see {folder / 'run.log'}")
-    return result.stdout, seconds
+    return run_ngspice(folder, "run.sp", text)
 
 
 def residuals(full, reduced):
@@ -85,16 +73,11 @@ def gain(inputs, held):
 
 
 def environment():
-    names = {name: os.environ.get(f"SIGNOFF_{name}", "") for name in ("NETLIST", "HEADER", "DIR")}
-    if missing := [name for name, value in names.items() if not value]:
-        raise CheckError(f"run under signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
-    for name in ("NETLIST", "HEADER"):
-        if not Path(names[name]).is_file():
-            raise CheckError(f"SIGNOFF_{name} = {names[name]}: no such file")
+    netlist, header, folder = signoff_files()
     vref = float(os.environ.get("SIGNOFF_VREF", "nan"))
     if not math.isfinite(vref) or vref <= 0:
         raise CheckError(f"SIGNOFF_VREF = {os.environ.get('SIGNOFF_VREF')!r} gives no VREF")
-    return Path(names["NETLIST"]), Path(names["HEADER"]), Path(names["DIR"]), vref
+    return netlist, header, folder, vref
 
 
 def check(jobs):
@@ -178,7 +161,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines, figures = check(args.jobs) if args.mode == "check" else speed()
-    except (CheckError, reduce.ReduceError, WeightError, tech.KitError, OSError) as error:
+    except (CheckError, BenchError, reduce.ReduceError, WeightError, tech.KitError, OSError) as error:
         print(f"reduce_check: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

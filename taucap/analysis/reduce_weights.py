@@ -1,14 +1,12 @@
 """The reduce bench: both weight sets of the linearity bench on the full and on the reduced tc_dac."""
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from taucap import tech
 from taucap.analysis import reduce
+from taucap.analysis.command import BenchError, run_ngspice, signoff_files, with_includes
 from taucap.analysis.spice import number
 from taucap.analysis.weights import NAMES, WeightError, read_log
 
@@ -62,39 +60,24 @@ def shunted(reduction, deck_text):
 
 def run(folder, name, header, netlist):
     """The linearity deck on one netlist, in folder; returns its weights."""
-    title, body = DECK.read_text().split("\n", 1)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title} ({name} network)\n.include {Path(header).resolve()}\n"
-                    f".include {Path(netlist).resolve()}\n{body}")
-    environment = {**os.environ, "PDK_ROOT": str(tech.pdk_root()), "PDK": tech.KIT}
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise WeightError(f"ngspice ended with {result.returncode} on the {name} network; see {folder / name}.log")
-    return read_log(result.stdout, NAMES, f"{folder / name}.log")
+    text, _ = run_ngspice(folder, f"{name}.sp", with_includes(DECK.read_text(), header, Path(netlist).resolve(),
+                                                              f" ({name} network)"))
+    return read_log(text, NAMES, f"{folder / name}.log")
 
 
 def main():
     try:
-        names = {name: os.environ.get(f"SIGNOFF_{name}", "") for name in ("NETLIST", "HEADER", "DIR")}
-        if missing := [name for name, value in names.items() if not value]:
-            raise WeightError(f"run under signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
-        folder = Path(names["DIR"])
-        for name in ("NETLIST", "HEADER"):
-            if not Path(names[name]).is_file():
-                raise WeightError(f"SIGNOFF_{name} = {names[name]}: no such file")
-        shutil.copy(tech.kit_path(tech.SPICEINIT_FILE), folder / ".spiceinit")
+        netlist, header, folder = signoff_files()
         reduced_path = folder / "tc_dac_reduced.spice"
-        reduction = reduce.reduce_file(names["NETLIST"], reduced_path)
+        reduction = reduce.reduce_file(netlist, reduced_path)
         print(reduce.summary(reduction))
         sys.stdout.flush()
-        full = run(folder, "full", names["HEADER"], names["NETLIST"])
+        full = run(folder, "full", header, netlist)
         shunted_path = folder / "tc_dac_reduced_shunted.spice"
         shunted_path.write_text(shunted(reduction, DECK.read_text()))
-        reduced = run(folder, "reduced", names["HEADER"], shunted_path)
+        reduced = run(folder, "reduced", header, shunted_path)
         error, where = weight_error(full, reduced)
-    except (reduce.ReduceError, WeightError, tech.KitError, OSError) as error:
+    except (reduce.ReduceError, BenchError, WeightError, tech.KitError, OSError) as error:
         print(f"reduce_weights: {error}", file=sys.stderr)
         return 1
     print(f"\nlargest difference at {where} ({describe(where)}): full {full[where]:.6f} fF, "

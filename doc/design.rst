@@ -687,10 +687,11 @@ detail of the ``.ac`` deck matters here. With the reset devices off, an inner
 node's operating point is set by ngspice's ``rshunt`` (1e12 Ohm on every node)
 against the device's leakage, so the inner nodes sit at about 3 mV at tt. A
 merged node has one ``rshunt`` for what were four nodes a cell, and sits
-tens of mV higher, where its drain junction has less capacitance. The
-first try of the bench therefore gave B10 0.305 fF (0.067 LSB) too much. The
-bench now gives each merged node resistors to ground that restore the ties of
-the nodes merged into it, and the difference fell to 0.0003 fF. Those
+higher, where its drain junction has less capacitance. A run of the bench
+made while it was written, before the ties below and not kept, gave B10
+0.305 fF (0.067 LSB) too much. The bench now gives each merged node resistors
+to ground that restore the ties of the nodes merged into it, and the runs
+below stay under 0.00015 LSB (about 0.0007 fF). Those
 resistors are in the bench's copy only, never in the reduced netlist that the
 transient benches use, since there the reset sets the inner nodes. At the
 three corners ``signoff sim signoff/frontend.toml reduce`` on commit 5867c55
@@ -782,8 +783,8 @@ thing to try.
 The transient crossing of levels 512 and 768 misses the 0.05 LSB agreement with
 the loop by 0.090 and 0.065 LSB in ``make crossing`` on the tree of commit
 02c3987. The misses do not move with tenfold tighter tolerances and vanish
-with ideal reset switches, and we take the voltage dependence of the reset
-devices' drain capacitance as their cause (Transient crossing of two levels).
+with ideal reset switches. That the voltage dependence of the reset devices'
+drain capacitance gives them is a hypothesis (Transient crossing of two levels).
 The loop's figures leave that out, and the ``carry`` bench must hold it at
 transistor level. The rows ``dnl`` and ``inl`` and the fault ``c9_short``
 stay pending with 'tool:' reasons, and their stand-in rows hold. The transient check of the weights (Transient check of the

@@ -276,6 +276,21 @@ def test_a_bend_is_left_as_a_residual():
     assert residual[2] == pytest.approx(24e-6, rel=1e-6)
 
 
+def test_slope_by_hand():
+    # held TOP falls by 0.3372 V for each volt of input, as the tt run's table does
+    inputs = [0.0, 0.75, 1.5, 2.25, 3.0]
+    held = [2.006 - 0.3372 * value for value in inputs]
+    assert reduce_check.slope(inputs, held) == pytest.approx(-0.3372, rel=1e-9)
+
+
+@pytest.mark.parametrize("full", [[0.5, 0.5, 0.5], [1.0, 1.0, 1.0, 1.0]])
+def test_one_held_value_at_every_input_fails(full):
+    with pytest.raises(reduce_check.CheckError):
+        reduce_check.residuals(full, [value + 1e-4 for value in full])
+    with pytest.raises(reduce_check.CheckError):
+        reduce_check.slope(full, [0.1, 0.2, 0.3, 0.4][:len(full)])
+
+
 def test_too_few_inputs_fail():
     with pytest.raises(reduce_check.CheckError):
         reduce_check.residuals([0.1, 0.2], [0.1, 0.2])

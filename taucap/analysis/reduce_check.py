@@ -50,6 +50,16 @@ def simulate(folder, text):
     return run_ngspice(folder, "run.sp", text)
 
 
+def slope(xs, ys):
+    """Slope of the straight line through (x, y) that fits best by least squares."""
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise CheckError("every x is the same, so no line can be fitted")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+
+
 def residuals(full, reduced):
     """Differences of the reduced held values from the full ones, less the straight line that fits them best."""
     if len(full) != len(reduced) or len(full) < 3:
@@ -57,19 +67,8 @@ def residuals(full, reduced):
     count = len(full)
     difference = [r - f for f, r in zip(full, reduced)]
     mean_x, mean_y = sum(full) / count, sum(difference) / count
-    spread = sum((x - mean_x) ** 2 for x in full)
-    if spread <= 0:
-        raise CheckError("the full network holds the same value at every input")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(full, difference)) / spread
-    return [y - mean_y - slope * (x - mean_x) for x, y in zip(full, difference)]
-
-
-def gain(inputs, held):
-    """Slope of the held TOP voltage against the input, by least squares."""
-    count = len(inputs)
-    mean_x, mean_y = sum(inputs) / count, sum(held) / count
-    return (sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, held))
-            / sum((x - mean_x) ** 2 for x in inputs))
+    rise = slope(full, difference)
+    return [y - mean_y - rise * (x - mean_x) for x, y in zip(full, difference)]
 
 
 def environment():
@@ -102,7 +101,7 @@ def check(jobs):
 
     held = {network: [values[network, index]["top_held"] for index in range(len(inputs))]
             for network in ("full", "reduced", "tight")}
-    lsb = abs(gain(inputs, held["full"])) * vref / 2 ** 10
+    lsb = abs(slope(inputs, held["full"])) * vref / 2 ** 10
     residual = [value / lsb for value in residuals(held["full"], held["reduced"])]
     tight_move = [(t - r) / lsb for r, t in zip(held["reduced"], held["tight"])]
     edge = [values["reduced", index]["b10_edge"] - values["full", index]["b10_edge"]

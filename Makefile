@@ -24,10 +24,14 @@ netlists:
 test: all
 	$(PYTHON) -m pytest -q
 
-# our own layout check on every built cell; the named cells must have a closed guard ring
+# our own layout check and LU.b script on every built cell; the named cells
+# must have a closed guard ring. Both run, so one failure does not hide the other.
 RINGED := tc_ring tc_ring_ntap tc_capunit tc_ccarray tc_dac
 check: all
-	$(PYTHON) -m taucap.checks.layout_check $(GDS) $(RINGED:%=--ring %)
+	status=0; \
+	$(PYTHON) -m taucap.checks.layout_check $(GDS) $(RINGED:%=--ring %) || status=1; \
+	$(PYTHON) -m taucap.checks.rule_lub $(GDS) || status=1; \
+	exit $$status
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml

@@ -265,17 +265,44 @@ Where ``TOP`` steps up from its spine to TopMetal2, the TopMetal1 plane must kee
 two layers down.
 
 ``taucap/checks/layout_check.py`` checks these rules on every built cell (``make
-check``): each guard ring's tap and Metal1 close around every device inside it,
-every ``TOP`` shape outside the pair cells has VSS or ``TOP`` on the layer below
-(one space of that layer is allowed where ``TOP`` steps up), every net
-without a port label lies inside one pair cell, and every substrate tie (p+
-active outside NWell) lies on the VSS net through its metal stack, not only
-through the substrate. A cell that holds MIM must carry a ``TOP`` label unless
-the command line names it with ``--no-top``, and a missing label fails. The
-``ring_gap`` fault must make it say "ring open", and the ``tie_float`` fault,
+check``):
+
+- Each guard ring's tap and Metal1 close around every device inside it.
+- Every ``TOP`` shape outside the pair cells has VSS or ``TOP`` on the layer
+  below. One space of that layer is allowed where ``TOP`` steps up.
+- Outside the guard rings, every ``TOP`` wire has VSS on its own layer within
+  twice that layer's minimum space, along its whole outline. A side may go bare
+  inside a ring, which is where ``TOP`` enters the array, and where ``TOP``
+  changes layer, and the end of a wire may go bare on ``TOP``'s port (an edge
+  that lies wholly inside the port's pin box). A route that ends with no port
+  therefore fails at its open end.
+- Every net without a port label lies inside one pair cell.
+- The label VSS sits on one net, the net of the cell's VSS port. A second
+  label VSS on a piece that is not joined to it fails, and the message names a
+  label on each net.
+- Every substrate tie (p+ active outside NWell and away from nBuLay) is joined
+  to that net in metal, not only through the substrate.
+- A p+ tie over nBuLay is the tie of an isolated p-well, whose bulk is a
+  device's terminal (``VG``, CB's top or the pull-down's middle node), so it
+  must be joined in metal to a source or drain of a device in its own well
+  (design review, finding D4). LVS compares the bulk terminal itself.
+- A cell that holds MIM must carry a ``TOP`` label unless the command line
+  names it with ``--no-top``, and a missing label fails.
+
+The ``ring_gap`` fault must make it say "ring open". The ``tie_float`` fault,
 which leaves out the Via2 of the bottom-row dummies' tie stacks, must make it
 say "not joined to VSS in metal" (LVS and DRC pass on that copy, since the ties
-still reach VSS through the substrate).
+still reach VSS through the substrate). The ``top_side_open`` fault, which
+leaves out the second side wire of every TopMetal2 route (the right-hand one of
+``TOP``'s route), must make it say "TOP side bare".
+
+``make check`` also runs our LU.b script, ``taucap/checks/rule_lub.py``, on
+every built cell. Every N+ active outside NWell must lie within 20 um of a
+substrate tie. The ties grow by a 128-sided polygon whose vertices lie on the
+circle of the limit, rounded toward its centre, so the polygon stays inside
+the circle for any limit and falls short of it by at most 0.0075 um between
+vertices at 20 um. The ``tie_missing`` fault of the primitives, which drops the
+pair cell's tie, must make it fail on ``tc_ccarray``.
 
 Weights and coupling into B10
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -317,3 +317,34 @@ The figures here come from the runs that the design notes name there.
        -90 dBc, still 20 dB inside the thd row.
      - ``make reduce-check`` and its table in the design notes (residue at
        most 0.0004 LSB).
+
+Later reviews of the plan
+-------------------------
+
+The later parts of the plan's review (The bootstrap and the pull-down, The reset
+drain's C(V) confirmed by a charge model, and Review of this turn's changes)
+gave findings P1, P2, C1 to C3 and D1 to D5. All but D4 belong to the switches
+and benches that are not built yet. D4 changes the layout check that every new
+cell must pass, so it is entered here first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - A p+ tie over nBuLay is the tie of an isolated p-well, whose bulk is
+       ``VG``, CB's top or the pull-down's middle node. A rule that every p+
+       tie joins the VSS port fails every isolated-well nmos.
+     - blocks the layout check on the isolated-well cells
+     - A p+ tie over nBuLay must be joined in metal to a source or drain of a
+       device in its own well. The VSS rule holds for the other p+ ties, on
+       the net of the cell's VSS port.
+     - ``test_isolated_well_tie_joins_its_device`` in
+       ``tests/test_layout_check.py``: the tie strapped to its device's source
+       passes, and a floating tie and a tie strapped to VSS fail. The
+       isolated-well nmos itself is not drawn yet.

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,3 +16,16 @@ def built_gds():
     if missing:
         pytest.fail(f"run make first, missing: {' '.join(missing)}")
     return paths
+
+
+@pytest.fixture
+def patched_copy():
+    """Copies the package into a folder, with a fault patch from tests/faults applied when named."""
+    def make(out, patch=None):
+        copy = out / "source"
+        shutil.copytree(ROOT / "taucap", copy / "taucap", ignore=shutil.ignore_patterns("__pycache__"))
+        if patch is not None:
+            subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
+                           check=True, capture_output=True)
+        return copy
+    return make

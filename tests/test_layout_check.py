@@ -1,20 +1,17 @@
 """Layout check on small drawn cases: an open ring, a short shield, a stray inner net, a floating tie, bad inputs."""
 import os
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from taucap import cells, tech
 from taucap.checks import layout_check
-from taucap.primitives.draw import box, port, um
+from taucap.primitives.draw import box, export, port, um
 from taucap.primitives.guard_ring import tap
+from taucap.primitives.mos import mos
 from taucap.primitives.shield_route import shield_route
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def write(tmp_path, layout, name="case.gds"):
@@ -39,22 +36,41 @@ def ring_layout():
     return layout
 
 
-def routes_layout(trims):
-    """One shielded TOP route on TopMetal2 per trim, its VSS plane shortened at the top end by the trim."""
+def routes_layout(trims, sides=None, far_port=True):
+    """One shielded TOP route on TopMetal2 per trim, from y = 0 to 20 um between two TOP ports.
+
+    Each route's VSS plane is shortened at the top end by its trim. sides gives
+    each route's right side wire: None keeps it, "removed" cuts it away and
+    "short" shortens it by one grid step at the top end. Without far_port the
+    routes end at the top with no port."""
     layout = cells.new_layout()
     cell = layout.create_cell("routes")
     for index, trim in enumerate(trims):
         x = 10.0 * index
         x1, _, x2, _ = shield_route(cell, "TopMetal2", x, 0.0, x, 20.0, 2.0)
         port(cell, "TopMetal2", "TOP", x - 1.0, 0.0, x + 1.0, 2.0)
+        if far_port:
+            port(cell, "TopMetal2", "TOP", x - 1.0, 18.0, x + 1.0, 20.0)
         port(cell, "TopMetal1", "VSS", x1, 0.0, x1 + 0.5, 1.0)
         if trim:
             cut(cell, ["TopMetal1"], x1, 20.0 - trim, x2, 20.0)
+        side = sides[index] if sides else None
+        if side == "removed":
+            cut(cell, ["TopMetal2", "TopVia2"], x + 1.0 + tech.rule("TM2_b"), 0.0, x2, 20.0)
+        elif side == "short":
+            cut(cell, ["TopMetal2"], x + 1.0 + tech.rule("TM2_b"), 19.995, x2, 20.0)
     return layout
 
 
+def built_dac():
+    layout = cells.new_layout()
+    return layout, cells.tc_dac(layout)
+
+
 def step_layout(trim):
-    """TOP on TopMetal1 that steps up to a TopMetal2 route, the route's VSS plane TM1_b from TOP's end."""
+    """TOP on TopMetal1 that steps up to a TopMetal2 route, the route's VSS plane TM1_b from TOP's end.
+
+    TOP has a port at each end."""
     layout = cells.new_layout()
     cell = layout.create_cell("step")
     space = tech.rule("TM1_b")
@@ -64,7 +80,11 @@ def step_layout(trim):
     box(cell, "TopVia2", -0.45, -2.0, 0.45, -1.1)
     box(cell, "TopMetal2", -1.0, -4.0, 1.0, space)
     x1, _, _, _ = shield_route(cell, "TopMetal2", 0.0, space, 0.0, 20.0, 2.0)
+    # the Metal5 plane joins the route's TopMetal1 plane
+    box(cell, "Metal5", -5.0, -4.5, -1.5, 3.0)
+    box(cell, "TopVia1", -4.7, 2.2, -4.28, 2.62)
     port(cell, "TopMetal1", "TOP", -1.0, -4.0, 1.0, -3.0)
+    port(cell, "TopMetal2", "TOP", -1.0, 18.0, 1.0, 20.0)
     port(cell, "TopMetal1", "VSS", x1, 19.0, x1 + 0.5, 20.0)
     if trim:
         cut(cell, ["TopMetal1"], x1, space, -x1, space + trim)
@@ -127,6 +147,42 @@ def test_clean_route_passes(tmp_path):
     ok, lines = layout_check.check_file(write(tmp_path, routes_layout([0])))
     assert ok, lines
     assert any("all over VSS" in line for line in lines)
+    assert any("VSS beside every TOP wire outside the rings" in line for line in lines), lines
+
+
+@pytest.mark.parametrize("side, stretch", [("removed", "(1.000, 0.000; 1.000, 20.000), 20.000 um"),
+                                           ("short", "(1.000, 19.995; 1.000, 20.000), 0.005 um")])
+def test_side_wire_removed_or_short_fails(tmp_path, side, stretch):
+    ok, lines = layout_check.check_file(write(tmp_path, routes_layout([0], sides=[side])))
+    bare = [line for line in lines if "TOP side bare" in line]
+    assert not ok and len(bare) == 1, lines
+    assert f"TOP side bare on TopMetal2 along {stretch}, no VSS within 4 um" in bare[0], lines
+
+
+@pytest.mark.parametrize("sides, longest", [(["short", "removed"], "(11.000, 0.000"),
+                                            (["removed", "short"], "(1.000, 0.000")])
+def test_longest_bare_side_first_in_either_order(tmp_path, sides, longest):
+    ok, lines = layout_check.check_file(write(tmp_path, routes_layout([0, 0], sides=sides)))
+    bare = [line for line in lines if "TOP side bare" in line]
+    assert not ok and len(bare) == 2 and longest in bare[0], lines
+
+
+def test_open_route_end_without_a_port_fails(tmp_path):
+    ok, lines = layout_check.check_file(write(tmp_path, routes_layout([0], far_port=False)))
+    assert not ok, lines
+    assert any("TOP side bare on TopMetal2 along (-1.000, 20.000; 1.000, 20.000)" in line for line in lines), lines
+
+
+def test_dac_top_route_without_its_right_side_wire_fails(tmp_path):
+    # the deletion draw's case: the right VSS side wire of the TopMetal2 route from the ring to TOP's port
+    layout, top = built_dac()
+    ok, lines = layout_check.judge(layout, top, ring=True)
+    assert ok, lines
+    cut(top, ["TopMetal2"], 0.81, -14.24, 2.81, -3.34)
+    ok, lines = layout_check.judge(layout, top, ring=True)
+    bare = [line for line in lines if "TOP side bare" in line]
+    assert not ok and len(bare) == 1, lines
+    assert "TopMetal2 along (-1.190, -14.240; -1.190, -3.340), 10.900 um" in bare[0], lines
 
 
 @pytest.mark.parametrize("layers", [("Activ", "Metal1"), ("Activ",), ("Metal1",)])
@@ -223,6 +279,54 @@ def test_first_floating_tie_in_either_order(tmp_path, places):
     assert "(0.000, 0.000; 0.600, 1.000)" in floating[0] and "(5.000, 0.000; 5.600, 1.000)" in floating[1]
 
 
+@pytest.mark.parametrize("places", [[0.0, 5.0], [5.0, 0.0]])
+def test_vss_label_on_a_cut_off_piece_fails(tmp_path, places):
+    # a second VSS label on the strap that is cut from the rail makes no join
+    layout = ties_layout(places, floating=[5.0])
+    port(layout.cell("ties"), "Metal2", "VSS", 5.1, 0.5, 5.5, 1.5)
+    ok, lines = layout_check.check_file(write(tmp_path, layout))
+    assert not ok, lines
+    assert any("label VSS on 2 unconnected nets, at (-1.500, 3.500), (5.300, 1.000)" in line for line in lines), lines
+    assert not any("all joined to VSS" in line for line in lines), lines
+
+
+def isolated_layout(join):
+    """An hv nmos in an isolated p-well with its p+ tie beside it, and a substrate tie on VSS.
+
+    join is "source" for a Metal1 strap from the well's tie to the source, "vss"
+    for a strap to the substrate tie, or None for a floating tie."""
+    layout = cells.new_layout()
+    top = layout.create_cell("isolated")
+    device = mos(layout, "nmos", w=1.0, l=0.45, fingers=1, name="isolated_device")
+    trans = db.Trans(db.Point(0, 0))
+    top.insert(db.CellInstArray(device.cell_index(), trans))
+    export(top, device, trans, {"S": "S", "D": "D", "G": "G"})
+    tap(top, "ptap", -1.4, 0.0, -0.8, 1.0)
+    box(top, "nBuLay", -3.0, -2.0, 3.0, 3.0)
+    well = db.Region(db.Box(um(-4.0), um(-3.0), um(4.0), um(4.0))) - db.Region(db.Box(um(-2.5), um(-1.5), um(2.5), um(2.5)))
+    top.shapes(layout.layer(*tech.layer("NWell"))).insert(well)
+    tap(top, "ptap", -6.0, 0.0, -5.4, 1.0)
+    port(top, "Metal1", "VSS", -6.0, 0.0, -5.4, 1.0)
+    if join == "source":
+        box(top, "Metal1", -1.4, -0.5, -0.8, 0.0)
+        box(top, "Metal1", -1.4, -0.5, 0.1, -0.2)
+    elif join == "vss":
+        box(top, "Metal1", -6.0, 0.3, -0.8, 0.6)
+    return layout
+
+
+@pytest.mark.parametrize("join", ["source", None, "vss"])
+def test_isolated_well_tie_joins_its_device(tmp_path, join):
+    ok, lines = layout_check.check_file(write(tmp_path, isolated_layout(join)))
+    assert ok is (join == "source"), lines
+    assert any("substrate ties: 1, all joined to VSS in metal" in line for line in lines), lines
+    if join == "source":
+        assert any("isolated-well ties: 1, each joined to a source or drain in its well" in line for line in lines)
+    else:
+        assert any("isolated-well tie at (-1.400, 0.000; -0.800, 1.000) is not joined in metal to a source or drain"
+                   in line for line in lines), lines
+
+
 def test_ties_without_vss_label_fail(tmp_path):
     ok, lines = layout_check.check_file(write(tmp_path, ties_layout([0.0], label="VSSX")))
     assert not ok and any("no VSS label" in line for line in lines), lines
@@ -235,23 +339,19 @@ def test_well_tie_is_no_substrate_tie(tmp_path):
     assert ok and any("substrate ties: none" in line for line in lines), lines
 
 
-def build_dac(source, out, patch=None):
-    """Build tc_dac from a copy of the generator, with a fault patch applied when given."""
-    copy = out / "source"
-    shutil.copytree(source / "taucap", copy / "taucap", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch is not None:
-        subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+def build_dac(copy, out):
+    """Build tc_dac from a copy of the generator."""
     subprocess.run([sys.executable, "-m", "taucap.build", "--out", str(out), "tc_dac"], cwd=copy, check=True,
                    capture_output=True, env={**os.environ, "PYTHONPATH": str(copy)})
     return out / "tc_dac.gds"
 
 
-def test_dac_tie_without_via2_fails(tmp_path):
-    clean = build_dac(ROOT, tmp_path / "clean")
+def test_dac_tie_without_via2_fails(tmp_path, patched_copy):
+    clean = build_dac(patched_copy(tmp_path / "clean"), tmp_path / "clean")
     ok, lines = layout_check.check_file(clean, ring=True)
     assert ok, lines
 
-    faulty = build_dac(ROOT, tmp_path / "fault", ROOT / "tests" / "faults" / "dac_tie_float.patch")
+    faulty = build_dac(patched_copy(tmp_path / "fault", "dac_tie_float.patch"), tmp_path / "fault")
     layout, top = layout_check.read_layout(faulty)
     base = layout.cell("tc_dac_base")
     tie = db.Region(base.shapes(layout.layer(*tech.layer("Activ")))).bbox()

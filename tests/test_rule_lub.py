@@ -1,10 +1,15 @@
 """LU.b check on small drawn cases: just inside and just past the limit, and bad inputs."""
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from taucap import tech
+from taucap.cells import CELLS
 from taucap.checks import rule_lub
 from taucap.primitives.draw import box
 from taucap.primitives.guard_ring import tap
@@ -52,6 +57,45 @@ def test_limit_on_the_diagonal(tmp_path, distance, passes):
     layout = layout_with([(corner - 0.5, corner - 0.5, corner, corner)])
     ok, line = rule_lub.check_file(write(tmp_path, layout))
     assert ok is passes, line
+
+
+def far_corner_case(distance, degrees):
+    """An N+ box whose far corner lies `distance` from the tie's corner (1, 1) at the given angle."""
+    x = 1.0 + round(distance * math.cos(math.radians(degrees)), 3)
+    y = 1.0 + round(distance * math.sin(math.radians(degrees)), 3)
+    return layout_with([(x - 0.5, y - 0.5, x, y)])
+
+
+@pytest.mark.parametrize("degrees", [22.5, 1.40625])
+def test_between_vertices_just_inside_passes(tmp_path, degrees):
+    # 22.5 degrees is midway between two vertices of an octagon, 1.40625 midway between two of ours
+    ok, line = rule_lub.check_file(write(tmp_path, far_corner_case(19.95, degrees)))
+    assert ok, line
+
+
+def test_octagon_falls_short_at_22_5_degrees(tmp_path, patched_copy):
+    copy = patched_copy(tmp_path, "lub_octagon.patch")
+    path = write(tmp_path, far_corner_case(19.95, 22.5))
+    run = subprocess.run([sys.executable, "-m", "taucap.checks.rule_lub", str(path)], cwd=copy, capture_output=True,
+                         text=True, env={**os.environ, "PYTHONPATH": str(copy)})
+    assert run.returncode == 1 and "fail case" in run.stdout, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("distance, passes", [(14.95, True), (15.05, False)])
+def test_limit_of_15_um(tmp_path, distance, passes):
+    layout = layout_with([(1.0 + distance - 0.5, 0, 1.0 + distance, 0.5)])
+    ok, line = rule_lub.check_file(write(tmp_path, layout), limit=15)
+    assert ok is passes, line
+    assert "15 um" in line
+
+
+def test_vertex_rounded_away_from_the_centre_fails(tmp_path):
+    # Rounding down put a vertex of the 15 um polygon at (-12.866, -7.712), 15.0003 um
+    # from the centre; a far corner there, beyond the tie's corner (0, 0), is past the limit.
+    layout = layout_with([(-12.866, -7.712, -12.366, -7.212)])
+    path = write(tmp_path, layout)
+    assert rule_lub.main([str(path), "--limit", "15"]) == 1
+    assert rule_lub.main([str(path), "--limit", "15.01"]) == 0
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -106,3 +150,10 @@ def test_two_top_cells_fail(tmp_path):
 
 def test_built_cells_pass(built_gds):
     assert rule_lub.main([str(path) for path in built_gds]) == 0
+
+
+def test_make_check_runs_on_every_built_cell():
+    root = Path(__file__).resolve().parents[1]
+    run = subprocess.run(["make", "-n", "-B", "check"], cwd=root, capture_output=True, text=True, check=True)
+    line = next(line for line in run.stdout.splitlines() if "taucap.checks.rule_lub" in line)
+    assert all(f"build/gds/{name}.gds" in line.split() for name in CELLS), line

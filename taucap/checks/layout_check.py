@@ -10,6 +10,7 @@ from taucap import tech
 from taucap.checks import CheckError, read_layout
 
 BELOW = dict(zip(tech.METALS[1:], tech.METALS))
+ABOVE = dict(zip(tech.METALS, tech.METALS[1:]))
 LABEL_PURPOSES = ("pin", "label", "text")
 CONDUCTORS = tech.METALS + list(tech.VIAS.values()) + ["MIM", "Vmim", "Cont", "GatPoly"]
 # problem places printed per part
@@ -30,7 +31,7 @@ def _box(box, dbu):
 
 def layer_indices(layout, kit):
     """Layout layer index of every layer the check reads, by name or (metal, purpose)."""
-    names = CONDUCTORS + ["Activ", "pSD", "NWell"]
+    names = CONDUCTORS + ["Activ", "pSD", "NWell", "nBuLay"]
     indices = {name: layout.layer(*tech.layer(name, kit=kit)) for name in names}
     for metal in tech.METALS:
         for purpose in LABEL_PURPOSES:
@@ -75,24 +76,29 @@ def _gaps(open_loops, devices, dbu):
 
 
 def judge_rings(layout, top, indices, required):
-    """Returns (ok, lines) for the guard rings of the flattened top cell."""
+    """Returns (ok, lines, outlines) for the guard rings of the flattened top cell.
+
+    An outline is the outer edge of a closed ring's Metal1 with everything inside it."""
     dbu = layout.dbu
     activ, psd, nwell = (_flat(top, indices[name]) for name in ("Activ", "pSD", "NWell"))
     gate_poly = _flat(top, indices["GatPoly"])
     taps = ((activ & psd) - nwell) + ((activ & nwell) - psd) - gate_poly
     # The loop is the tap under its Metal1, so a cut in either the diffusion or
     # the metal opens it.
-    loops = (taps & _flat(top, indices["Metal1"])).merged()
+    metal1 = _flat(top, indices["Metal1"]).merged()
+    loops = (taps & metal1).merged()
     # Gates and MIMs overlap in plan view, so they stay separate polygons.
     devices = (activ & gate_poly) + _flat(top, indices["MIM"]).merged()
     devices.merged_semantics = False
 
-    closed, holes, open_loops = 0, db.Region(), db.Region()
+    closed, holes, open_loops, outlines = 0, db.Region(), db.Region(), db.Region()
     for polygon in loops.each():
         inside = _held(polygon, devices) if polygon.holes() else db.Region()
         if not inside.is_empty():
             closed += 1
             holes += _holes(polygon)
+            for holder in metal1.interacting(db.Region(polygon)).each():
+                outlines.insert(db.Polygon(list(holder.each_point_hull())))
             continue
         # A loop without a closed hole that still reaches around a device is a ring left open.
         if polygon.is_box():
@@ -123,7 +129,7 @@ def judge_rings(layout, top, indices, required):
                          f"first at {_point(first.bbox().center(), dbu)}")
     lines.insert(0, f"rings: {closed} closed, holding {held.count()} of {devices.count()} devices"
                     + (", a ring is required" if required else ""))
-    return ok, lines
+    return ok, lines, outlines.merged()
 
 
 # nets
@@ -251,9 +257,76 @@ class Nets:
         return self.l2n.shapes_of_net(net, layer, True, trans)
 
 
+# VSS
+
+def _labelled(layout, top, indices, text):
+    """Every label of one string on each metal, flattened: {metal: Texts}."""
+    found = {}
+    for metal in tech.METALS:
+        texts = db.Texts()
+        for purpose in LABEL_PURPOSES:
+            texts += db.Texts(top.begin_shapes_rec(indices[metal, purpose])).with_text(text, False)
+        if not texts.is_empty():
+            found[metal] = texts
+    return found
+
+
+def vss_net(layout, top, indices, nets, found, layers):
+    """The complete net that carries the label VSS, as (members, lines).
+
+    members is [(net, trans)] for one such net, [] for none and None for more
+    than one, which fails with a line that names a label on each."""
+    candidates = [(net, trans) for circuit, net, trans in found if "VSS" in nets.labels(circuit, net)]
+    if len(candidates) < 2:
+        return candidates, []
+    labels = _labelled(layout, top, indices, "VSS")
+    places = []
+    for net, trans in candidates:
+        spots = []
+        for metal, texts in labels.items():
+            spots += [text.position() for text in texts.interacting(nets.shapes(net, trans, layers[metal])).each()]
+        places.append(min(spots, key=lambda point: (point.x, point.y)))
+    named = [_point(place, layout.dbu) for place in sorted(places, key=lambda point: (point.x, point.y))]
+    return None, [f"VSS: label VSS on {len(candidates)} unconnected nets, at {', '.join(named[:SHOWN])}"]
+
+
 # TOP shields
 
-def judge_shields(nets, found, layers, pair_boxes, dbu, has_mim, no_top=False):
+def _uncovered_sides(region, cover, exempt, ends, reach):
+    """Parts of the outline of region that cover does not face within reach.
+
+    Parts inside exempt are not judged, nor is an edge that lies wholly inside
+    ends (the end of a wire on its port). Each part is the stretch of an edge,
+    as a box of zero width or height. An edge that runs neither along x nor
+    along y is returned whole."""
+    bare = []
+    # An edge on the border of exempt counts as outside it, so it is dropped here.
+    judged = region.edges().not_inside(ends).outside_part(exempt).not_inside(exempt.sized(1))
+    for edge in judged.each():
+        if edge.dx() and edge.dy():
+            bare.append((edge.bbox(), "a slanted edge, not judged"))
+            continue
+        strip = db.Edges([edge]).extended_out(reach)
+        extent = strip.bbox()
+        shadow = db.Region()
+        for piece in (cover & strip).each():
+            inner = piece.bbox()
+            if edge.dy() == 0:
+                shadow.insert(db.Box(inner.left, extent.bottom, inner.right, extent.top))
+            else:
+                shadow.insert(db.Box(extent.left, inner.bottom, extent.right, inner.top))
+        for gap in (db.Region(extent) - shadow).each():
+            part = gap.bbox()
+            if edge.dy() == 0:
+                bare.append((db.Box(part.left, edge.p1.y, part.right, edge.p1.y), None))
+            else:
+                bare.append((db.Box(edge.p1.x, part.bottom, edge.p1.x, part.top), None))
+    return bare
+
+
+def judge_shields(layout, top, indices, nets, found, layers, pair_boxes, rings, vss, has_mim, no_top=False):
+    """VSS below every TOP shape outside the pair cells, and VSS beside it outside every ring."""
+    dbu = layout.dbu
     top_nets = [(net, trans) for circuit, net, trans in found if "TOP" in nets.labels(circuit, net)]
     if top_nets and no_top:
         return False, ["TOP: named as a cell without TOP, but it carries a TOP label"]
@@ -261,7 +334,6 @@ def judge_shields(nets, found, layers, pair_boxes, dbu, has_mim, no_top=False):
         if has_mim and not no_top:
             return False, ["TOP: no TOP label, but the cell holds MIM and is not named as a cell without TOP"]
         return True, ["TOP: no TOP label, " + ("named as a cell without TOP" if no_top else "and no MIM")]
-    vss_nets = [(net, trans) for circuit, net, trans in found if "VSS" in nets.labels(circuit, net)]
     pairs = db.Region()
     for box in pair_boxes:
         pairs.insert(box)
@@ -276,9 +348,12 @@ def judge_shields(nets, found, layers, pair_boxes, dbu, has_mim, no_top=False):
     top_shapes = {metal: net_region(top_nets, metal) for metal in tech.METALS}
     outside = {metal: top_shapes[metal] - pairs for metal in tech.METALS}
     judged = sum(region.count() for region in outside.values())
-    if judged and not vss_nets:
+    if judged and vss is None:
+        return False, ["TOP: not judged, since the label VSS sits on more than one net"]
+    if judged and not vss:
         return False, [f"TOP: no VSS label, so {judged} TOP shapes outside pair cells have no shield"]
 
+    # VSS below
     pieces = []
     for metal in tech.METALS:
         if outside[metal].is_empty():
@@ -289,7 +364,7 @@ def judge_shields(nets, found, layers, pair_boxes, dbu, has_mim, no_top=False):
             # Where TOP steps up a layer, the VSS plane below must keep its own
             # layer's space from TOP's end, so that one space is no gap.
             space = round(tech.metal_rules(below)[1] / dbu)
-            bare = bare - net_region(vss_nets, below) - top_shapes[below].sized(space)
+            bare = bare - net_region(vss, below) - top_shapes[below].sized(space)
         for piece in bare.each():
             pieces.append((piece.area(), metal, below, piece.bbox()))
     pieces.sort(key=lambda item: (-item[0], tech.METALS.index(item[1]), item[3].left, item[3].bottom))
@@ -302,7 +377,37 @@ def judge_shields(nets, found, layers, pair_boxes, dbu, has_mim, no_top=False):
     if pieces:
         total = sum(area for area, *_ in pieces) * dbu * dbu
         lines.append(f"TOP unshielded area {total:.4f} um2 in all")
-    return not pieces, lines
+
+    # VSS beside, on TOP's own layer. A side may go bare inside a pair cell or
+    # a ring, which is where TOP enters the array, and where TOP changes layer.
+    # The end of a wire may go bare on TOP's port.
+    sides = []
+    ports = _labelled(layout, top, indices, "TOP")
+    for metal in tech.METALS:
+        if outside[metal].is_empty():
+            continue
+        space = round(tech.metal_rules(metal)[1] / dbu)
+        exempt = pairs + rings
+        for other in (BELOW.get(metal), ABOVE.get(metal)):
+            if other is not None:
+                exempt += top_shapes[other].sized(space)
+        ends = db.Region()
+        if metal in ports:
+            ends = _flat(top, indices[metal, "pin"]).interacting(ports[metal]).merged().sized(1)
+        bare = _uncovered_sides(outside[metal], net_region(vss, metal), exempt.merged(), ends, 2 * space)
+        for box, why in bare:
+            sides.append((-(box.width() + box.height()), tech.METALS.index(metal), box.left, box.bottom, metal, box, why))
+    sides.sort(key=lambda item: item[:4])
+    if sides:
+        lines.append(f"TOP sides: {len(sides)} stretches outside the rings with no VSS beside them "
+                     f"on TOP's layer, longest first")
+    else:
+        lines.append("TOP sides: VSS beside every TOP wire outside the rings")
+    for _, _, _, _, metal, box, why in sides[:SHOWN]:
+        length = (box.width() + box.height()) * dbu
+        lines.append(f"TOP side bare on {metal} along {_box(box, dbu)}, {length:.3f} um, "
+                     + (why or f"no VSS within {2 * tech.metal_rules(metal)[1]:g} um"))
+    return not pieces and not sides, lines
 
 
 # inner nodes
@@ -329,28 +434,74 @@ def judge_inner(nets, found, inside, layers, pair_boxes, dbu):
 
 # substrate ties
 
-def judge_ties(layout, top, indices, nets, found, layers):
-    """Every ptap outside NWell must sit on the VSS net, joined to it in metal."""
+def judge_ties(layout, top, indices, nets, found, layers, vss):
+    """Every p+ tie outside NWell must be joined in metal to the VSS port's net, or
+    in an isolated p-well (over nBuLay) to a source or drain of a device in its well."""
     dbu = layout.dbu
-    activ, psd, nwell, gate_poly = (_flat(top, indices[name]) for name in ("Activ", "pSD", "NWell", "GatPoly"))
+    activ, psd, nwell, gate_poly, buried = (_flat(top, indices[name])
+                                            for name in ("Activ", "pSD", "NWell", "GatPoly", "nBuLay"))
     ties = (((activ & psd) - nwell) - gate_poly).merged()
-    if ties.is_empty():
-        return True, ["substrate ties: none"]
-    vss_nets = [(net, trans) for circuit, net, trans in found if "VSS" in nets.labels(circuit, net)]
-    if not vss_nets:
-        return False, [f"substrate ties: {ties.count()}, but no VSS label to tie them to"]
+    isolated = ties.interacting(buried)
+    substrate = ties.not_interacting(buried)
+    ok, lines = True, []
+    if substrate.is_empty():
+        lines.append("substrate ties: none")
+    elif vss is None:
+        ok = False
+        lines.append(f"substrate ties: {substrate.count()}, not judged, since the label VSS sits on more than one net")
+    elif not vss:
+        ok = False
+        lines.append(f"substrate ties: {substrate.count()}, but no VSS label to tie them to")
+    else:
+        # The nets' shapes reach into the pair cells, where Nets.walk does not go.
+        tied = db.Region()
+        for net, trans in vss:
+            tied += nets.shapes(net, trans, layers["diffusion"])
+        floating = sorted((substrate - tied.merged()).each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
+        if floating:
+            ok = False
+            lines.append(f"substrate ties: {substrate.count()}, {len(floating)} not joined to VSS in metal, "
+                         "first by position")
+            for piece in floating[:SHOWN]:
+                lines.append(f"substrate tie at {_box(piece.bbox(), dbu)} is not joined to VSS in metal")
+        else:
+            lines.append(f"substrate ties: {substrate.count()}, all joined to VSS in metal")
+    if not isolated.is_empty():
+        well_ok, well_lines = _judge_wells(isolated, buried - nwell, ((activ - psd) - nwell) - gate_poly,
+                                           nets, found, layers, dbu)
+        ok &= well_ok
+        lines += well_lines
+    return ok, lines
 
-    # The nets' shapes reach into the pair cells, where Nets.walk does not go.
-    tied = db.Region()
-    for net, trans in vss_nets:
-        tied += nets.shapes(net, trans, layers["diffusion"])
-    floating = sorted((ties - tied.merged()).each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom))
-    if not floating:
-        return True, [f"substrate ties: {ties.count()}, all joined to VSS in metal"]
-    lines = [f"substrate ties: {ties.count()}, {len(floating)} not joined to VSS in metal, first by position"]
-    for piece in floating[:SHOWN]:
-        lines.append(f"substrate tie at {_box(piece.bbox(), dbu)} is not joined to VSS in metal")
-    return False, lines
+
+def _judge_wells(ties, wells, ndiff, nets, found, layers, dbu):
+    """Each isolated-well tie must share a net with an n+ source or drain in its own well.
+
+    Each isolated nmos has its bulk on one of its own terminals (VG, CB's top or
+    the pull-down's middle node), so a tie that reaches no source or drain of its
+    well leaves the well floating or on a net of no device in it. LVS compares
+    the bulk terminal itself."""
+    diffusion = []
+    for circuit, net, trans in found:
+        shapes = nets.shapes(net, trans, layers["diffusion"])
+        if not shapes.interacting(wells).is_empty():
+            diffusion.append(shapes)
+    bad = []
+    for tie in sorted(ties.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom)):
+        well = wells.interacting(db.Region(tie))
+        devices = ndiff & well
+        if devices.is_empty():
+            bad.append(f"isolated-well tie at {_box(tie.bbox(), dbu)} has no n+ source or drain in its well")
+            continue
+        joined = any(not shapes.interacting(db.Region(tie)).is_empty() and not shapes.interacting(devices).is_empty()
+                     for shapes in diffusion)
+        if not joined:
+            bad.append(f"isolated-well tie at {_box(tie.bbox(), dbu)} is not joined in metal to a source or drain "
+                       "of a device in its well")
+    if bad:
+        return False, [f"isolated-well ties: {ties.count()}, {len(bad)} not joined to a source or drain in its well, "
+                       "first by position"] + bad[:SHOWN]
+    return True, [f"isolated-well ties: {ties.count()}, each joined to a source or drain in its well"]
 
 
 def judge(layout, top, kit=tech.KIT, ring=False, no_top=False):
@@ -363,7 +514,7 @@ def judge(layout, top, kit=tech.KIT, ring=False, no_top=False):
     if all(top.begin_shapes_rec(indices[name]).at_end() for name in tech.METALS):
         raise CheckError(f"{top.name} has no metal to check")
 
-    ring_ok, lines = judge_rings(layout, top, indices, ring)
+    ring_ok, lines, rings = judge_rings(layout, top, indices, ring)
     loose = loose_labels(layout, top, indices)
     lines += loose
 
@@ -372,12 +523,14 @@ def judge(layout, top, kit=tech.KIT, ring=False, no_top=False):
     nets = Nets(l2n, pair_names, layout.dbu)
     found, inside = nets.walk(top.name)
     has_mim = not top.begin_shapes_rec(indices["MIM"]).at_end()
-    shield_ok, shield_lines = judge_shields(nets, found, layers, pair_boxes, layout.dbu, has_mim, no_top)
+    vss, vss_lines = vss_net(layout, top, indices, nets, found, layers)
+    shield_ok, shield_lines = judge_shields(layout, top, indices, nets, found, layers, pair_boxes, rings, vss,
+                                            has_mim, no_top)
     inner_ok, inner_lines = judge_inner(nets, found, inside, layers, pair_boxes, layout.dbu)
-    tie_ok, tie_lines = judge_ties(layout, top, indices, nets, found, layers)
-    lines += shield_lines + inner_lines + tie_lines
+    tie_ok, tie_lines = judge_ties(layout, top, indices, nets, found, layers, vss)
+    lines += vss_lines + shield_lines + inner_lines + tie_lines
 
-    ok = ring_ok and shield_ok and inner_ok and tie_ok and not loose
+    ok = ring_ok and shield_ok and inner_ok and tie_ok and not loose and not vss_lines
     lines = [f"{top.name}: {line}" for line in lines]
     lines.append(f"{'pass' if ok else 'fail'} {top.name}: pair cells {', '.join(sorted(pair_names)) or 'none'}, "
                  f"{time.monotonic() - start:.1f} s")

@@ -26,13 +26,14 @@ def violations(layout, cell, limit=None):
     nwell = _region(layout, cell, "NWell")
     nplus = (activ - psd) - nwell
     ties = (activ & psd) - nwell
-    # The ties grow by a polygon inside the circle of the limit, one grid step
-    # smaller so that its snapped vertices stay inside too. Its reach falls short
-    # of the limit by at most 0.02 um between vertices, where the check may fail
-    # a shape that is in fact within the limit, never the reverse.
-    radius = limit / layout.dbu - 1
-    disc = db.Polygon([db.Point(math.floor(radius * math.cos(2 * math.pi * k / SIDES)),
-                                math.floor(radius * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
+    # The ties grow by a polygon inside the circle of the limit. Its vertices are
+    # rounded toward the centre, so none lies outside the circle for any limit.
+    # Between vertices its reach falls short by up to 0.0003 of the limit and 1.5
+    # database units, where the check may fail a shape that is in fact within the
+    # limit, never the reverse.
+    radius = limit / layout.dbu
+    disc = db.Polygon([db.Point(math.trunc(radius * math.cos(2 * math.pi * k / SIDES)),
+                                math.trunc(radius * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
     reach = ties.minkowski_sum(disc)
     return nplus - reach, nplus.count(), ties.count()
 

@@ -24,7 +24,7 @@ python3 -m pip install -e ".[test]"
 make            # every layout into build/gds and every schematic into build/netlist
 make signoff    # signoff run on signoff/primitives.toml and signoff/frontend.toml
 make test       # the tests
-make check      # our layout check on every built cell
+make check      # our layout check and LU.b script on every built cell
 make sizing     # the hand sizing table
 make tran       # transient weights of tc_dac at three corners against the .ac ones (outside CI)
 make crossing   # transient levels of codes 512 and 768 against the SAR loop's (outside CI);
@@ -49,7 +49,7 @@ nearer package stands in for one.
 | `taucap/cells.py` | the signed-off test cells |
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
-| `taucap/checks/layout_check.py` | our check of closed guard rings, VSS under every TOP route, a TOP label on every MIM cell, inner nodes kept in their pair cells and every substrate tie joined to VSS in metal |
+| `taucap/checks/layout_check.py` | our check of closed guard rings, VSS below every TOP wire and beside it outside the rings, a TOP label on every MIM cell, inner nodes kept in their pair cells, every substrate tie joined in metal to the VSS port's net and every isolated-well tie to a device in its well |
 | `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic, the transient crossing and its ideal-reset study, the reduced array for transient benches with its weight check and `make reduce-check`) |
 | `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |
 | `benches/` | ngspice decks with the kit's `.spiceinit` |

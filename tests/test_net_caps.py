@@ -15,8 +15,8 @@ X1 B0 n0 cap_cmim w=2.4u l=2.4u
 def test_hand_sums():
     totals = net_caps.wiring(HAND)
     # B0: 2 fF to B1 and 3 fF to VSS; the 9 fF between two pieces of B0 is inside the net
-    assert totals["B0"] == pytest.approx(5e-15)
-    assert totals["B1"] == pytest.approx(2e-15)
+    assert totals["B0"] == pytest.approx(5e-15, abs=0)
+    assert totals["B1"] == pytest.approx(2e-15, abs=0)
 
 
 def test_share_per_cell():

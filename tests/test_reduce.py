@@ -44,7 +44,7 @@ def test_two_paths_to_one_load_count_in_parallel():
                     "n": {"a": 0.1, "b": 0.1, "m": 0.2}, "m": {"n": 0.2}}
     charges = {"n": 1e-12, "m": 1e-12}
     # 10 Ohm to n carrying 2 pF, then 5 Ohm carrying 1 pF
-    assert reduce.first_moment(conductances, charges, "P") == pytest.approx(10 * 4e-24 + 5 * 1e-24, rel=1e-12)
+    assert reduce.first_moment(conductances, charges, "P") == pytest.approx(10 * 4e-24 + 5 * 1e-24, rel=1e-12, abs=0)
 
 
 def test_a_piece_cut_off_from_its_port_fails():
@@ -55,11 +55,26 @@ def test_a_piece_cut_off_from_its_port_fails():
 
 def test_the_three_bit_case_by_hand():
     found = nets(reduced(three_bit()))
-    # B2: 1 kOhm to the branch point, then 1 kOhm to each of two equal halves
+    # One 2.4 um x 2.4 um MIM at the card's 1.5 fF/um2 and 0.04 fF/um. A plate's MIM
+    # drives C (1 - C / Ck) into its floating inner node, whose total Ck is both MIMs
+    # and the node's wiring, each wire's far end taken as held.
+    mim = 1.5 * 2.4 * 2.4 + 0.04 * 4 * 2.4
+
+    def through(wiring):
+        return mim * (mim + wiring) / (2 * mim + wiring)
+
+    # B0: 50 Ohm to one piece with 40, 2 and 0.2 fF of wiring, its inner node 2.4 fF
+    b0 = found["B0"]
+    assert b0.capacitance == pytest.approx((42.2 + through(2.4)) * 1e-15, rel=1e-9, abs=0)
+    assert b0.resistance == pytest.approx(50, rel=1e-9)
+
+    # B2: 1 kOhm to the branch point (300, 1 and 0.5 fF), then 1 kOhm to each of two
+    # equal ends of 300 fF and one MIM, each inner node with 2.7 fF of wiring
     b2 = found["B2"]
-    half = (b2.capacitance - 301.5e-15) / 2
-    assert b2.resistance == pytest.approx(1e3 * (1 + 2 * half ** 2 / b2.capacitance ** 2), rel=1e-9)
-    assert found["B0"].resistance == pytest.approx(50)
+    half = (300 + through(2.7)) * 1e-15
+    total = 301.5e-15 + 2 * half
+    assert b2.capacitance == pytest.approx(total, rel=1e-9, abs=0)
+    assert b2.resistance == pytest.approx(1e3 * (1 + 2 * half ** 2 / total ** 2), rel=1e-9)
     assert found["VSS"].resistance == 0
 
 

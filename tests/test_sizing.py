@@ -19,9 +19,9 @@ KIT_FILES = [tech.CAP_MODEL_FILE, tech.CAP_MISMATCH_FILE, tech.CAP_CORNER_FILE,
 
 def test_unit_capacitor():
     # 1.5 fF/um2 over 5.76 um2, 40 aF/um over 9.6 um, area part scaled 0.9 and 1.1
-    assert sizing.unit_capacitance("cap_typ") == pytest.approx(8.64e-15 + 0.384e-15, rel=1e-3)
-    assert sizing.unit_capacitance("cap_bcs") == pytest.approx(7.776e-15 + 0.384e-15, rel=1e-3)
-    assert sizing.unit_capacitance("cap_wcs") == pytest.approx(9.504e-15 + 0.384e-15, rel=1e-3)
+    assert sizing.unit_capacitance("cap_typ") == pytest.approx(8.64e-15 + 0.384e-15, rel=1e-3, abs=0)
+    assert sizing.unit_capacitance("cap_bcs") == pytest.approx(7.776e-15 + 0.384e-15, rel=1e-3, abs=0)
+    assert sizing.unit_capacitance("cap_wcs") == pytest.approx(9.504e-15 + 0.384e-15, rel=1e-3, abs=0)
 
 
 def test_unit_mismatch():
@@ -29,9 +29,9 @@ def test_unit_mismatch():
 
 
 def test_array_and_lsb():
-    assert sizing.array_capacitance("cap_typ") == pytest.approx(1024 * 9.024e-15 / 2, rel=1e-3)
-    assert sizing.array_capacitance("cap_bcs") == pytest.approx(512 * 8.16e-15, rel=1e-3)
-    assert sizing.array_capacitance("cap_wcs") == pytest.approx(512 * 9.888e-15, rel=1e-3)
+    assert sizing.array_capacitance("cap_typ") == pytest.approx(1024 * 9.024e-15 / 2, rel=1e-3, abs=0)
+    assert sizing.array_capacitance("cap_bcs") == pytest.approx(512 * 8.16e-15, rel=1e-3, abs=0)
+    assert sizing.array_capacitance("cap_wcs") == pytest.approx(512 * 9.888e-15, rel=1e-3, abs=0)
     assert sizing.lsb() == pytest.approx(2.9297e-3, rel=1e-3)
 
 
@@ -56,7 +56,7 @@ def test_noise_two_capacitor_case():
 
 def test_array_noise():
     parasitic = extracted.TC_DAC_TOP_PARASITIC + 30e-15
-    assert sizing.TOP_PARASITIC == pytest.approx(parasitic)
+    assert sizing.TOP_PARASITIC == pytest.approx(parasitic, abs=0)
     expected = math.sqrt(KT_HOT * (4.620288e-12 + parasitic)) / 4.620288e-12
     assert sizing.array_noise() == pytest.approx(expected, rel=1e-3)
 
@@ -87,8 +87,8 @@ def test_pair_weight_two_capacitor_case():
     # 10 (vn - 1) + 2 vn + 10 vn = 0
     inner = 10 / 22
     charge = 10e-15 * inner
-    assert sizing.pair_weight(10e-15, 2e-15) == pytest.approx(charge, rel=1e-3)
-    assert sizing.pair_weight(10e-15, 0.0) == pytest.approx(5e-15, rel=1e-3)
+    assert sizing.pair_weight(10e-15, 2e-15) == pytest.approx(charge, rel=1e-3, abs=0)
+    assert sizing.pair_weight(10e-15, 0.0) == pytest.approx(5e-15, rel=1e-3, abs=0)
     with pytest.raises(ValueError):
         sizing.pair_weight(10e-15, -1e-18)
 

@@ -65,20 +65,21 @@ machine, with no other simulation running, and takes the median. We ran the
 same step a second time right after, because the first tt runs were twice as
 slow as every other run with the same number of time points.
 
-=====================================  ======  ==================  ======
-Run, commit 5867c55                    Corner  Three runs (s)      Median
-=====================================  ======  ==================  ======
-``make reduce-check``                  tt      2.11, 1.96, 2.11    2.11
-``make reduce-check``                  ss_hot  1.06, 1.38, 1.06    1.06
-its speed step again                   tt      1.00, 0.99, 1.12    1.00
-its speed step again                   ss_hot  0.96, 0.96, 0.95    0.96
-=====================================  ======  ==================  ======
+=====================================  =======  ======  ==================  ======
+Run                                    Commit   Corner  Three runs (s)      Median
+=====================================  =======  ======  ==================  ======
+``make reduce-check``                  5867c55  tt      2.11, 1.96, 2.11    2.11
+``make reduce-check``                  5867c55  ss_hot  1.06, 1.38, 1.06    1.06
+its speed step again                   5867c55  tt      1.00, 0.99, 1.12    1.00
+its speed step again                   5867c55  ss_hot  0.96, 0.96, 0.95    0.96
+``make reduce-check``                  5b3cb87  tt      1.16, 1.02, 1.28    1.16
+``make reduce-check``                  5b3cb87  ss_hot  1.01, 1.07, 1.15    1.07
+=====================================  =======  ======  ==================  ======
 
 Each run takes about 5,730 accepted and 200 rejected time points and 13,400
 iterations for 166 equations, and ngspice's own statistics put three quarters
 of the time in loading the devices. In an earlier ``make reduce-check`` on
 commit 65204cf, with the step capped at 1 ns, the conversion took 0.82 s at
-both corners. The
-target is met in three of the four medians, and the tt median of the first
-run is the one that misses it. A bench of 128 conversions at three corners
-then takes about 6 minutes of one core.
+both corners. Every median meets the target except the tt median of the first
+run on commit 5867c55. A bench of 128 conversions at three corners then takes
+6 to 7.5 minutes of one core.

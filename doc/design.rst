@@ -644,13 +644,15 @@ LSB and 0.01 LSB) are not changed.
 Reduced array for transient benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The full RC extraction of ``tc_dac`` holds 198,046 resistors, 18,823
-capacitors and 3,238 devices (2,048 MIMs of the bits, 166 dummy MIMs and 1,024
-reset nmos). A transient on it is far too slow for the benches still to come:
-the shortened conversion of ``make reduce-check`` below takes about 95 s of one
-core on it, and ``make tran`` about 31 minutes a corner. Every transient bench
-therefore runs on a reduction, which ``python3 -m taucap.analysis.reduce
-NETLIST -o OUT`` writes with the subcircuit's name and ports:
+In ``signoff sim signoff/frontend.toml reduce`` on commit 5b3cb87 the RC
+extraction of ``tc_dac`` holds 198,046 resistors, 19,523 capacitors and 3,238
+devices (2,048 MIMs of the bits, 166 dummy MIMs and 1,024 reset nmos). A
+transient on it is far too slow for the benches still to come. In ``make
+reduce-check`` on the same commit the shortened conversion described below took
+92 to 101 s of one core on it, and ``make tran`` takes far longer (Transient
+check of the weights). Every transient bench therefore runs on a reduction,
+which ``python3 -m taucap.analysis.reduce NETLIST -o OUT`` writes with the
+subcircuit's name and ports:
 
 - An inner node is a net that MIMs join to ``TOP`` and to one plate net, with
   one reset nmos to ``VRST`` (gate on ``RESET``, bulk on ``VSS``). It is found
@@ -674,35 +676,45 @@ NETLIST -o OUT`` writes with the subcircuit's name and ports:
   written as it was read, and a device outside the array that touches a port
   net is joined at the port.
 
-On the extraction of the run below (commit 5867c55, tt) the reduction keeps 40
-nodes, 14 resistors, 156 capacitors and 34 devices, and takes about 1 s.
+On the tt extraction of that ``reduce`` run the reduction keeps 40 nodes, 14
+resistors, 156 capacitors and 34 devices. It took 1.1 s in ``make
+reduce-check`` on commit 5b3cb87. The per-net figures from the tt log of the
+``reduce`` run are:
 
 ======  ======  =========  ==========  ===========
 Net     Pieces  R (Ohm)    Ctot (fF)   R Ctot (ps)
 ======  ======  =========  ==========  ===========
-TOP     1032    1.912      7936.9      15.2
-B0      2       52.30      72.5        3.8
-B1      2       160.4      131.0       21.0
-B2      4       27.48      152.6       4.2
-B3      8       33.10      220.0       7.3
-B4      13      32.85      231.2       7.6
-B5      22      27.31      361.8       9.9
-B6      41      52.33      523.5       27.4
-B7      80      57.03      895.6       51.1
-B8      156     38.91      1603.7      62.4
-B9      312     49.84      2934.3      146
-B10     625     32.91      5526.2      182
-RESET   1266    32.23      1646.2      53.1
-VRST    1266    27.39      1545.4      42.3
-VSS     2741    0          11516.5     0
+TOP     1032    1.912      7936.90     15.2
+B0      2       52.3       72.52       3.79
+B1      2       160.4      130.98      21
+B2      4       27.48      152.60      4.19
+B3      8       33.1       219.97      7.28
+B4      13      32.85      231.16      7.59
+B5      22      27.31      361.76      9.88
+B6      41      52.33      523.54      27.4
+B7      80      57.03      895.62      51.1
+B8      156     38.91      1603.71     62.4
+B9      312     49.84      2934.27     146
+B10     625     32.91      5526.21     182
+RESET   1266    32.23      1646.16     53.1
+VRST    1266    27.39      1545.35     42.3
+VSS     2741    0          11516.54    0
 ======  ======  =========  ==========  ===========
 
 Ctot counts each MIM through its floating inner node, about half a unit, so
-B10's 5.5 pF is less than the 7.5 pF that it would be with its inner nodes
-held. Magic puts every capacitance to ``VSS`` on the ``VSS`` port node itself,
-so ``VSS`` needs no resistance. On the three-section ladder of
-``tests/cases/reduce_ladder.spice`` the command gives 140/9 = 15.56 Ohm, and
-not the mean path resistance of 20 Ohm.
+B10's 5.5 pF is less than it would be with its inner nodes held. Magic puts
+every capacitance to ``VSS`` on the ``VSS`` port node itself, so ``VSS`` needs
+no resistance. On the three-section ladder of
+``tests/cases/reduce_ladder.spice`` the command on commit 5b3cb87 gives
+15.56 Ohm (140/9), and not the mean path resistance of 20 Ohm.
+
+Two extractions of the same layout need not give the same netlist. The extraction that
+``make reduce-check`` made of the same commit holds 18,823 capacitors, 700
+fewer, because a capacitor that one extraction puts on one piece of a net can
+come as two halves on two pieces in the other. The resistor and device counts
+and the per-net table agree to every printed digit, and the total capacitance
+and the lumped capacitors of the two reductions agree to six digits. A count of
+capacitors therefore does not show that two extractions are the same.
 
 The ``reduce`` bench (``python3 -m taucap.analysis.reduce_weights``, a
 ``command`` bench on ``tc_dac``) reduces ``$SIGNOFF_NETLIST``, runs
@@ -712,32 +724,31 @@ set in LSB of the full driven sum, with the weight that gives it in its log.
 Its row ``reduce_weights`` holds it at 0.01 LSB at the three corners. One
 detail of the ``.ac`` deck matters here. With the reset devices off, an inner
 node's operating point is set by ngspice's ``rshunt`` (1e12 Ohm on every node)
-against the device's leakage, so the inner nodes sit at about 3 mV at tt. A
-merged node has one ``rshunt`` for what were four nodes a cell, and sits
-higher, where its drain junction has less capacitance. A run of the bench
+against the device's leakage, so the inner nodes sit near ground. A merged
+node has one ``rshunt`` for what were four nodes a cell, and sits higher,
+where its drain junction has less capacitance. A run of the bench
 made while it was written, before the ties below and not kept, gave B10
 0.305 fF (0.067 LSB) too much. The bench now gives each merged node resistors
-to ground that restore the ties of the nodes merged into it, and the runs
-below stay under 0.00015 LSB (about 0.0007 fF). Those
-resistors are in the bench's copy only, never in the reduced netlist that the
-transient benches use, since there the reset sets the inner nodes. At the
-three corners ``signoff sim signoff/frontend.toml reduce`` on commit 5867c55
-gave:
+to ground that restore the ties of the nodes merged into it. Those resistors
+are in the bench's copy only, never in the reduced netlist that the transient
+benches use, since there the reset sets the inner nodes. At the three corners
+``signoff sim signoff/frontend.toml reduce`` on commit 5b3cb87 gave:
 
 =======  ================  ==============
 Corner   weight_error_lsb  Largest at
 =======  ================  ==============
-tt       0.00013849        driven9 (B9)
-ss_hot   0.00014018        driven10 (B10)
-ff_cold  0.00013676        driven9 (B9)
+tt       9.88045e-05       driven10 (B10)
+ss_hot   3.9427e-05        driven10 (B10)
+ff_cold  8.41781e-05       driven10 (B10)
 =======  ================  ==============
 
-These runs wrote the lumped capacitors to six digits. Since commit 7ffa1ce they
-are written to ten, and ``.ci/run`` on that commit gave 0.000099 LSB at tt,
-0.000038 at ss_hot and 0.000084 at ff_cold.
+The largest, at tt, is 2346.918292 fF on the full network against 2346.917839
+fF on the reduced one, a difference of 0.00045 fF.
 
-The reduction is deterministic, so a transient bench uses exactly the network that
-this row checked and never solves the full one again.
+The reduction is deterministic, and in that run it wrote the same netlist at
+the three corners. A transient bench that reads the same extraction thus
+simulates exactly the network that this row checked, and never solves the full
+one again.
 
 ``make reduce-check`` runs one shortened conversion (``benches/reduce_check.sp``)
 at tt on both networks: reset, track, sample, the MSB test with B10 floating,
@@ -745,29 +756,29 @@ B9 at VREF and the rest at VSS, and then B10 joined to VREF or VSS. The
 switches are ideal ``sw`` elements in series with resistors, 300 Ohm for
 ``TOP`` and 100 Ohm x 512 / cells for a plate, at most 5 kOhm. The five full
 runs run side by side, one core each, and the reduced runs then run again with
-reltol and vntol ten times tighter. The table is from the run on commit
-5867c55 (VREF 3.0 V):
+reltol and vntol ten times tighter. The table is from ``make reduce-check`` on
+commit 5b3cb87 (VREF 3.0 V):
 
 =======  ============  =========  ========  ========  ==========  ========  =======
 VIN (V)  Full TOP (V)  Reduced    Residual  Tighter   B10 5 ns    Full (s)  Reduced
                        TOP (V)    (LSB)     (LSB)     after (mV)            (s)
 =======  ============  =========  ========  ========  ==========  ========  =======
-0.000    2.0060829     2.0060786  -0.00022  +0.00012  +0.020      94.9      0.24
-0.750    1.7531692     1.7531679  +0.00009  +0.00034  +0.009      106.1     0.42
-1.500    1.5001565     1.5001581  +0.00036  +0.00243  -0.785      104.5     0.44
-2.250    1.2470602     1.2470639  -0.00013  +0.00273  -0.516      105.5     0.44
-3.000    0.9938910     0.9938974  -0.00010  +0.00178  -0.029      104.3     0.43
+0.000    2.0060829     2.0060788  -0.00021  +0.00013  +0.0195     91.7      0.23
+0.750    1.7531692     1.7531680  +0.00010  +0.00034  +0.0088     101.2     0.27
+1.500    1.5001565     1.5001581  +0.00035  +0.00245  -0.7849     101.0     0.24
+2.250    1.2470602     1.2470640  -0.00013  +0.00273  -0.5164     101.3     0.23
+3.000    0.9938910     0.9938975  -0.00010  +0.00178  -0.0294     97.8      0.23
 =======  ============  =========  ========  ========  ==========  ========  =======
 
 The residual is the reduced held value less the full one, once the straight
 line that fits those differences best is taken out, in LSB at ``TOP``
-(0.9885 mV, from the slope of the full network's held values). It stays
-under 0.0004 LSB, so the reduction adds far less than the 0.01 LSB that
-bounds its harmonics near -90 dBc. B10 is within 0.8 mV of the full
-network 5 ns after it is joined again, against 2 mV allowed. The tenfold
-tighter run moves a held value by at most 0.0028 LSB. ``make reduce-check``
-fails when a residual or the move of the tighter run passes 0.01 LSB, or B10
-is more than 2 mV off.
+(0.9885 mV, from the slope of the full network's held values). The largest
+residual in this run is 0.00035 LSB, far less than the 0.01 LSB that bounds
+the reduction's harmonics near -90 dBc. B10 is at most 0.7849 mV off the full
+network 5 ns after it is joined again (at VIN = 1.5 V), against 2 mV allowed.
+The tenfold tighter run moves a held value by at most 0.00273 LSB. ``make
+reduce-check`` fails when a residual or the move of the tighter run passes
+0.01 LSB, or B10 is more than 2 mV off.
 
 Every transient bench on the reduced array integrates with Gear at reltol 1e-4
 and vntol 1e-7, with the time step capped at 0.5 ns (``tran 0.5n``), as

@@ -285,8 +285,10 @@ The figures here come from the runs that the design notes name there.
        to 10 aF, and the carry bench's loop fed by the reduced network's own
        weights.
      - The ``reduce`` bench and its row ``reduce_weights`` in
-       ``signoff/frontend.toml`` (at most 0.00014 LSB at the three corners),
-       and ``test_one_weight_off_by_a_hundredth_of_an_lsb`` (0.011 and 0.009
+       ``signoff/frontend.toml`` (at most 9.88045e-05 LSB at the three
+       corners, B10 driven at tt, in ``signoff sim signoff/frontend.toml
+       reduce`` on commit 5b3cb87), and
+       ``test_one_weight_off_by_a_hundredth_of_an_lsb`` (0.011 and 0.009
        LSB on B10 and B0 driven, B9 and B0 floating) and
        ``test_cells_with_different_capacitances_stay_apart`` in
        ``tests/test_reduce.py``. The carry bench is not built; it comes with

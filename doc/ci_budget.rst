@@ -3,7 +3,7 @@ CI budget
 
 CI runs ``.ci/run`` on a clean clone: it installs the Python packages, builds
 every layout and schematic, runs ``make test`` and ``make check`` (our layout
-check on every built cell), and then ``signoff run`` on both configurations,
+check and LU.b script on every built cell), and then ``signoff run`` on both configurations,
 ``signoff/frontend.toml`` with ``tc_dac`` and ``signoff/primitives.toml``. The
 times below were measured on commit 238ba83 on 2026-12-25, each column in a
 fresh clone with an empty HOME and no other simulation on the machine. The
@@ -51,6 +51,14 @@ no samples: the reduction of the extracted array, then ``.ac`` solves of the
 full and of the reduced network. In ``.ci/run`` on commit da5294e, on 8 cores,
 each of its three runs took 13 to 14 s, and signoff reported 163 s for the
 spec check and 708 s for the faults.
+
+The ``top_side_open`` fault and the LU.b script in ``make check`` came later
+still. In ``.ci/run`` on commit 63ffa0e, on 8 cores, the fault took 3 s (its
+patch, ``make`` and our layout check on ``tc_dac``), signoff reported 675 s for
+the faults and 160 s for the spec check, and the whole run took 880 s. The
+same three steps of the fault run one after the other under ``taskset -c 0,1``
+took 3.2 s, and ``make check`` took 2.2 s on 2 cores and on 8. A whole
+``.ci/run`` was not repeated on 2 cores for these, since they add seconds.
 
 Reduced conversion
 ------------------

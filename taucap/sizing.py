@@ -44,6 +44,24 @@ SLICE_WIDTH = 8.0e-6
 # rises steeply at short L.
 VT0_SS_HOT = 0.66
 
+# top plate switch
+VCM = 1.5
+TOPSW_LENGTH = 0.45e-6
+TOPSW_FINGERS = 4
+TOPSW_DUMMY_FINGERS = 2
+FINGER_GRID = 0.01e-6
+TOPSW_RON_LIMIT = 300.0
+# We size for 270 Ohm, 10 % under the limit, and leave the rest to the contacts, the Metal1
+# on the fingers and the wiring to TOP and VCM, which the card does not see. The extracted
+# cell will show whether 30 Ohm is enough.
+TOPSW_MARGIN = 0.10
+# Ron x W of 6.91 um fingers at ss_hot with TOP at VCM, in ohm m. benches/topswitch_ron.sp
+# prints 7456 ohm um from the card, only 2.3 % above the square law at this low overdrive.
+# The same deck gives the card's Vt at VCM as 0.922 V, while VT0_SS_HOT and the square law's
+# body effect give 1.023 V, and that 0.1 V nearly cancels the mobility loss that the square
+# law leaves out. The card scales per finger, so the figure holds for this finger width only.
+TOPSW_RON_WIDTH = 7456e-6
+
 
 # kit files
 
@@ -318,14 +336,18 @@ def gate_drive():
     return VGS_FRACTION * VDD_SS_HOT
 
 
-def slice_resistance(width, vin=VREF, vgs=None, vt0=VT0_SS_HOT, kit=KIT):
-    """Square-law triode Ron of a slice at ss_hot with its bulk on VSS."""
-    vgs = gate_drive() if vgs is None else vgs
-    overdrive = vgs - vt0 - threshold_rise(vin, kit=kit)
+def triode_resistance(width, length, source, vgs, vt0=VT0_SS_HOT, kit=KIT):
+    """Square-law triode Ron of an hv nmos at ss_hot with its bulk on VSS."""
+    overdrive = vgs - vt0 - threshold_rise(source, kit=kit)
     if overdrive <= 0:
-        raise ValueError(f"slice is off at VIN = {vin} V: Vgs {vgs:.3f} V, overdrive {overdrive:.3f} V")
-    gain = mobility(kit=kit) * oxide_capacitance(kit=kit) * width / SLICE_LENGTH
+        raise ValueError(f"switch is off at {source} V: Vgs {vgs:.3f} V, overdrive {overdrive:.3f} V")
+    gain = mobility(kit=kit) * oxide_capacitance(kit=kit) * width / length
     return 1 / (gain * overdrive)
+
+
+def slice_resistance(width, vin=VREF, vgs=None, vt0=VT0_SS_HOT, kit=KIT):
+    vgs = gate_drive() if vgs is None else vgs
+    return triode_resistance(width, SLICE_LENGTH, vin, vgs, vt0, kit)
 
 
 def resistance_change(kit=KIT):
@@ -350,6 +372,44 @@ def meets_tau(width, kit=KIT):
     return input_tau(width, kit) <= TAU_LIMIT
 
 
+# top plate switch
+
+def topswitch_target():
+    return TOPSW_RON_LIMIT * (1 - TOPSW_MARGIN)
+
+
+def topswitch_finger_width(ron_width=TOPSW_RON_WIDTH):
+    """Finger width for the target Ron, rounded up to the layout grid."""
+    steps = ron_width / topswitch_target() / TOPSW_FINGERS / FINGER_GRID
+    # Round off float noise first, so that a width exactly on the grid stays there.
+    return math.ceil(round(steps, 6)) * FINGER_GRID
+
+
+def topswitch_width(ron_width=TOPSW_RON_WIDTH):
+    return TOPSW_FINGERS * topswitch_finger_width(ron_width)
+
+
+def topswitch_dummy_width(ron_width=TOPSW_RON_WIDTH):
+    return TOPSW_DUMMY_FINGERS * topswitch_finger_width(ron_width)
+
+
+def topswitch_resistance(width, ron_width=TOPSW_RON_WIDTH):
+    return ron_width / width
+
+
+def topswitch_square_law_resistance(width, kit=KIT):
+    """Square-law Ron with TOP at VCM and the gate at VDD, ss_hot."""
+    return triode_resistance(width, TOPSW_LENGTH, VCM, VDD_SS_HOT - VCM, kit=kit)
+
+
+def topswitch_square_law_ron_width(kit=KIT):
+    return topswitch_square_law_resistance(1.0, kit)
+
+
+def meets_topswitch(width, ron_width=TOPSW_RON_WIDTH):
+    return topswitch_resistance(width, ron_width) <= topswitch_target()
+
+
 # table
 
 def rows(kit=KIT):
@@ -361,6 +421,10 @@ def rows(kit=KIT):
     fringe = cap_perimeter_coefficient(kit) * 1e18
     side = UNIT_SIDE * 1e6
     hot = f"ss, VDD {VDD_SS_HOT} V, {HOT:.0f} C"
+    finger = topswitch_finger_width()
+    switch_width = topswitch_width()
+    square_ron_width = topswitch_square_law_ron_width(kit)
+    square_resistance = topswitch_square_law_resistance(switch_width, kit)
 
     table = [
         ("Unit capacitor, typ", unit["cap_typ"] * 1e15, "fF",
@@ -404,6 +468,20 @@ def rows(kit=KIT):
          f"W {SLICE_WIDTH * 1e6:.1f} um, L {SLICE_LENGTH * 1e6:.2f} um, {hot}"),
         ("S10 tau", input_tau(kit=kit) * 1e9, "ns", "Ron x MSB effective capacitance"),
         ("S10 width for 1 ns", slice_width_for(kit=kit) * 1e6, "um", f"L {SLICE_LENGTH * 1e6:.2f} um, square law"),
+        ("Top switch Ron x W, card", TOPSW_RON_WIDTH * 1e6, "ohm um",
+         f"ngspice on the card, {finger * 1e6:.2f} um fingers, L {TOPSW_LENGTH * 1e6:.2f} um, "
+         f"TOP at VCM {VCM} V, gate at VDD, {hot}"),
+        ("Top switch Ron x W, square law", square_ron_width * 1e6, "ohm um",
+         f"Vgs VDD - VCM, Vt0 + body effect at VCM, {hot}"),
+        ("Top switch width", switch_width * 1e6, "um",
+         f"{TOPSW_FINGERS} fingers of {finger * 1e6:.2f} um for {topswitch_target():.0f} ohm, "
+         f"{TOPSW_MARGIN * 100:.0f} % under {TOPSW_RON_LIMIT:.0f} ohm, card figure"),
+        ("Top switch dummy width", topswitch_dummy_width() * 1e6, "um",
+         f"{TOPSW_DUMMY_FINGERS} fingers of {finger * 1e6:.2f} um"),
+        ("Top switch Ron, card", topswitch_resistance(switch_width), "ohm", f"card Ron x W / width, {hot}"),
+        ("Top switch Ron, square law", square_resistance, "ohm", f"same width, {hot}"),
+        ("Top switch Ron, card over square law", topswitch_resistance(switch_width) / square_resistance, "",
+         "ratio at the chosen width"),
         ("Droop budget", droop_current(kit) * 1e9, "nA",
          f"{DROOP_LSB} LSB x Ctot typ / {HOLD_TIME * 1e6:.1f} us"),
         ("SNR target", snr_target(), "dB", f"6.02 x {BITS - 1} + 1.76"),

@@ -89,3 +89,56 @@ def test_slice_threshold_matches_sizing(tmp_path):
     found = re.search(r"^vt0_ss_hot = ([-+0-9.eE]+)", result.stdout, re.M)
     assert found, result.stdout[-2000:] + result.stderr[-2000:]
     assert float(found.group(1)) == pytest.approx(sizing.VT0_SS_HOT, abs=0.015)
+
+
+def run_kit_deck(folder, deck):
+    """Run a deck on the kit's cards from its folder, return the printed figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            timeout=120, env={**os.environ, "PDK": tech.KIT})
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def test_topswitch_ron_matches_sizing():
+    result, figures = run_kit_deck(ROOT / "benches", "topswitch_ron.sp")
+    names = ["finger_width_um", "ron_um_tt", "ron_um_ss_hot", "ron_um_ff_cold"]
+    assert all(name in figures for name in names), result.stdout[-2000:] + result.stderr[-2000:]
+    assert figures["finger_width_um"] == pytest.approx(sizing.topswitch_finger_width() * 1e6, abs=1e-6)
+    assert figures["ron_um_ss_hot"] * 1e-6 == pytest.approx(sizing.TOPSW_RON_WIDTH, rel=0.01)
+    assert figures["ron_um_ff_cold"] < figures["ron_um_tt"] < figures["ron_um_ss_hot"]
+
+
+PLAIN_SS_HOT = """plain ss_hot deck
+.lib cornerMOShv.lib mos_ss
+.temp 125
+.option tnom=27
+Vg g 0 3.0
+Vs s 0 1.5
+Vd d s 0.01
+XM1 d g s 0 sg13_hv_nmos w={width}u l=0.45u ng=4
+.control
+set num_threads=1
+op
+let ron = 0.01 / -i(vd) * {width}
+echo "ron_um_ss_hot = $&ron"
+.endc
+.end
+"""
+
+
+def test_topswitch_corner_subcircuit_matches_plain_deck(tmp_path):
+    # the bench loads each corner in a subcircuit and heats the device by trise
+    shutil.copy(ROOT / "benches" / ".spiceinit", tmp_path)
+    width = sizing.topswitch_width() * 1e6
+    (tmp_path / "plain.sp").write_text(PLAIN_SS_HOT.format(width=f"{width:.2f}"))
+    result, plain = run_kit_deck(tmp_path, "plain.sp")
+    assert "ron_um_ss_hot" in plain, result.stdout[-2000:] + result.stderr[-2000:]
+    result, figures = run_kit_deck(ROOT / "benches", "topswitch_ron.sp")
+    assert "ron_um_ss_hot" in figures, result.stdout[-2000:] + result.stderr[-2000:]
+    assert figures["ron_um_ss_hot"] == pytest.approx(plain["ron_um_ss_hot"], rel=1e-4)

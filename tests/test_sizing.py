@@ -190,11 +190,64 @@ def test_switch_off_limit():
         sizing.slice_resistance(8e-6, vgs=edge - 0.002)
 
 
+# top plate switch
+
+def test_topswitch_square_law():
+    mobility = 0.046687 * (300.15 / 398.15) ** 1.6942
+    rise = 0.55735 * (math.sqrt(PHIB_SS_HOT + 1.5) - math.sqrt(PHIB_SS_HOT))
+    ron_width = 0.45e-6 / (mobility * COX_SS * (3.0 - 1.5 - 0.66 - rise))
+    assert sizing.topswitch_square_law_ron_width() == pytest.approx(ron_width, rel=1e-3)
+    assert sizing.topswitch_square_law_resistance(27.64e-6) == pytest.approx(ron_width / 27.64e-6, rel=1e-3)
+
+
+def test_topswitch_sized_from_card():
+    # 7456 ohm um for 270 ohm is 27.61 um, so 4 fingers of 6.91 um
+    assert sizing.topswitch_target() == pytest.approx(270.0)
+    assert sizing.TOPSW_FINGERS == 4 and sizing.TOPSW_DUMMY_FINGERS == 2
+    assert sizing.topswitch_finger_width() == pytest.approx(6.91e-6, rel=1e-9, abs=0)
+    assert sizing.topswitch_width() == pytest.approx(27.64e-6, rel=1e-9, abs=0)
+    assert sizing.topswitch_dummy_width() == pytest.approx(sizing.topswitch_width() / 2, rel=1e-9, abs=0)
+    steps = sizing.topswitch_finger_width() / sizing.FINGER_GRID
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert sizing.meets_topswitch(sizing.topswitch_width())
+    assert sizing.topswitch_resistance(sizing.topswitch_width()) == pytest.approx(269.8, abs=0.1)
+
+
+def test_topswitch_card_above_square_law():
+    # The card is only 2.3 % above the square law at ss_hot with TOP at VCM, but a width
+    # sized from the square law (4 x 6.75 um) still misses the card target with margin,
+    # while it holds the bare 300 ohm.
+    square = sizing.topswitch_square_law_ron_width()
+    ratio = sizing.TOPSW_RON_WIDTH / square
+    assert 1.01 < ratio < 1.04
+    square_width = sizing.topswitch_width(square)
+    assert square_width == pytest.approx(27.00e-6, rel=1e-9, abs=0)
+    assert not sizing.meets_topswitch(square_width)
+    assert sizing.meets_topswitch(square_width, square)
+    assert sizing.topswitch_resistance(square_width) < sizing.TOPSW_RON_LIMIT
+
+
+def test_topswitch_one_step_below():
+    width = sizing.topswitch_width()
+    narrower = width - sizing.TOPSW_FINGERS * sizing.FINGER_GRID
+    assert narrower == pytest.approx(27.60e-6, rel=1e-9, abs=0)
+    assert not sizing.meets_topswitch(narrower)
+    assert sizing.topswitch_resistance(narrower) == pytest.approx(270.14, abs=0.01)
+
+
+def test_topswitch_grid_rounding():
+    # a figure that lands exactly on the grid keeps its width
+    exact = 270.0 * 4 * 6.90e-6
+    assert sizing.topswitch_finger_width(exact) == pytest.approx(6.90e-6, rel=1e-9, abs=0)
+    assert sizing.topswitch_finger_width(exact * 1.0001) == pytest.approx(6.91e-6, rel=1e-9, abs=0)
+
+
 def test_table_prints(capsys):
     sizing.main()
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(sizing.rows()) + 1
     assert any(line.startswith("S10 tau") for line in lines)
+    assert any(line.startswith("Top switch width") and "27.64" in line for line in lines)
 
 
 # kit errors

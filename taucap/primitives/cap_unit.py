@@ -194,9 +194,13 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
     plane = db.Region(db.Box(0, 0, um(width), um(height)))
     holes = db.Region()
 
-    # CiB plate, island and drop to its track
+    # CiB plate, island and drop to its track. A terminal box lies on the drawing
+    # layer, so in an active cell it is the plate itself and no box is drawn under it.
     bx1, by1, bx2, by2 = g.b_plate
-    box(cell, "TopMetal1", bx1, by1, bx2, by2)
+    if variant == "active":
+        terminal(cell, "TopMetal1", "B", bx1, by1, bx2, by2)
+    else:
+        box(cell, "TopMetal1", bx1, by1, bx2, by2)
     plate_centre = (by1 + by2) / 2
     box(cell, "TopVia1", via_x[0], plate_centre - 0.21, via_x[1], plate_centre + 0.21)
     if variant == "active":
@@ -207,7 +211,6 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
         cut_array(cell, "Via4", cx - 0.2, ty - 0.2, cx + 0.2, ty + 0.2, enclosure=0.05)
         cut_array(cell, "Via3", cx - 0.2, ty - g.track_width / 2, cx + 0.2, ty + g.track_width / 2, enclosure=0.05)
         holes.insert(db.Box(um(cx - 0.45), um(ty - 0.45), um(cx + 0.45), um(ty + 0.45)))
-        terminal(cell, "TopMetal1", "B", bx1, by1, bx2, by2)
 
     # CiA plate: TOP stripe for active and band cells, a VSS plate for a dummy
     if variant == "dummy":
@@ -216,7 +219,6 @@ def cap_unit(layout, variant="active", tracks=5, track=0, name=None, geometry=GE
         box(cell, "TopMetal1", ax1, ay1, bx2, ay2)
         box(cell, "TopVia1", via_x[0], (ay1 + ay2) / 2 - 0.21, via_x[1], (ay1 + ay2) / 2 + 0.21)
     else:
-        box(cell, "TopMetal1", 0, g.band_bottom, width, height)
         terminal(cell, "TopMetal1", "TOP", 0, g.band_bottom, width, height)
 
     # bit tracks on Metal3 and the VSS shield line above them

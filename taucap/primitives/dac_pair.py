@@ -57,9 +57,13 @@ def dac_pair(layout, variant="active", name=None):
     plane = db.Region(db.Box(0, 0, um(width), um(height)))
     holes = db.Region()
 
-    # CiB plate; for an active cell its island and drop to the track
+    # CiB plate; for an active cell its island and drop to the track. As in
+    # cap_unit, the terminal box of an active cell is the plate itself.
     bx1, by1, bx2, by2 = g.b_plate
-    box(cell, "TopMetal1", bx1, by1, bx2, by2)
+    if active:
+        terminal(cell, "TopMetal1", "B", bx1, by1, bx2, by2)
+    else:
+        box(cell, "TopMetal1", bx1, by1, bx2, by2)
     plate_centre = (by1 + by2) / 2
     box(cell, "TopVia1", via_x[0], plate_centre - 0.21, via_x[1], plate_centre + 0.21)
     if active:
@@ -73,7 +77,6 @@ def dac_pair(layout, variant="active", name=None):
         cut_array(cell, "Via3", cx - 0.2, TRACK_Y - TRACK_WIDTH / 2, cx + 0.2, TRACK_Y + TRACK_WIDTH / 2,
                   enclosure=0.05)
         holes.insert(db.Box(um(cx - 0.45), um(TRACK_Y - 0.45), um(cx + 0.45), um(TRACK_Y + 0.45)))
-        terminal(cell, "TopMetal1", "B", bx1, by1, bx2, by2)
         box(cell, "Metal3", TRACK_END, TRACK_Y - TRACK_WIDTH / 2, width - TRACK_END, TRACK_Y + TRACK_WIDTH / 2)
 
     # CiA: the TOP stripe, or a VSS plate in the top row
@@ -83,7 +86,6 @@ def dac_pair(layout, variant="active", name=None):
         box(cell, "TopMetal1", ax1, ay1, bx2, ay2)
         box(cell, "TopVia1", via_x[0], (ay1 + ay2) / 2 - 0.21, via_x[1], (ay1 + ay2) / 2 + 0.21)
     else:
-        box(cell, "TopMetal1", 0, STRIPE[0], width, STRIPE[1])
         terminal(cell, "TopMetal1", "TOP", 0, STRIPE[0], width, STRIPE[1])
 
     # VSS shields on Metal3 across the whole cell, tied to the plane

@@ -49,6 +49,7 @@ nearer package stands in for one.
 | `taucap/cells.py` | the signed-off test cells |
 | `taucap/netlists.py` | writes the schematics in `netlist/` |
 | `taucap/checks/rule_lub.py` | our LU.b check (N+ active within 20 um of a substrate tie) |
+| `taucap/checks/shapes.py` | our finder of boxes and polygons drawn more than once on one layer of one cell |
 | `taucap/checks/layout_check.py` | our check of closed guard rings, VSS below every TOP wire and beside it outside the rings, a TOP label on every MIM cell, inner nodes kept in their pair cells, every substrate tie joined in metal to the VSS port's net and every isolated-well tie to a device in its well |
 | `taucap/analysis/` | post scripts and studies on the extracted array (weights, the junction-split SAR loop with its DNL, INL and SNDR, the Monte Carlo summary, wiring capacitance, top-plate parasitic, the transient crossing and its ideal-reset study, the reduced array for transient benches with its weight check and `make reduce-check`) |
 | `taucap/extracted.py` | the top-plate parasitic of the extracted `tc_dac`, written by `taucap.analysis.top_parasitic` |

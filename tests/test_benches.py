@@ -1,4 +1,4 @@
-"""The capacitor benches against hand calculations on stand-in netlists of ideal capacitors."""
+"""The benches against hand calculations on stand-in netlists of ideal elements."""
 import os
 import re
 import shutil
@@ -89,3 +89,69 @@ def test_slice_threshold_matches_sizing(tmp_path):
     found = re.search(r"^vt0_ss_hot = ([-+0-9.eE]+)", result.stdout, re.M)
     assert found, result.stdout[-2000:] + result.stderr[-2000:]
     assert float(found.group(1)) == pytest.approx(sizing.VT0_SS_HOT, abs=0.015)
+
+
+def test_topswitch_on_resistance(tmp_path):
+    _, figures = run_bench(tmp_path, "topswitch.sp", "topswitch_standin.spice")
+    assert figures["ron_ohm"] == pytest.approx(200, rel=1e-9)
+
+
+def test_topswitch_on_resistance_leaves_top_leakage_out(tmp_path):
+    # 1.51 V over 100 kOhm to VSS is 15 uA, 30 % of the switch's 50 uA
+    _, figures = run_bench(tmp_path, "topswitch.sp", "topswitch_standin.spice", ".param rjunction=1e5")
+    assert figures["ron_ohm"] == pytest.approx(200, rel=1e-9)
+
+
+# Leakage in nA, positive where the cell charges TOP up, with VCM at 1.5 V and
+# TOPSWB at VDD = 3.3 V. Through rjunction = roff = 1 GOhm alone, TOP at 0, 1.5 and
+# 3.0 V takes +1.5, -1.5 and -1.5 - 3.0 = -4.5 nA, the worst at 3.0 V. Through
+# rgate = roff = 1 GOhm alone it takes 1.5 + 3.3 = +4.8, +1.8 and -1.5 + 0.3 =
+# -1.2 nA, the worst at 0 V. The 1e15 Ohm resistor left adds at most 3.3 fA.
+@pytest.mark.parametrize("params, at_0, at_1v5, at_3v, worst", [
+    (".param rjunction=1e9 rgate=1e15", 1.5, -1.5, -4.5, 4.5),
+    (".param rjunction=1e15 rgate=1e9", 4.8, 1.8, -1.2, 4.8)])
+def test_topswitch_worst_leakage(tmp_path, params, at_0, at_1v5, at_3v, worst):
+    _, figures = run_bench(tmp_path, "topswitch.sp", "topswitch_standin.spice", params)
+    assert figures["leak_0v_na"] == pytest.approx(at_0, abs=1e-5)
+    assert figures["leak_1v5_na"] == pytest.approx(at_1v5, abs=1e-5)
+    assert figures["leak_3v_na"] == pytest.approx(at_3v, abs=1e-5)
+    assert figures["leak_na"] == pytest.approx(worst, abs=1e-5)
+
+
+@pytest.mark.parametrize("bench, names", [("swpair.sp", ["ra_0", "rb_0", "ra_vcm", "rb_vcm"]),
+                                          ("topswitch.sp", ["ron_ohm", "leak_na"])])
+def test_switch_bench_without_netlist_gives_no_figure(tmp_path, bench, names):
+    _, figures = run_bench(tmp_path, bench, None)
+    assert not set(figures) & set(names)
+
+
+def test_topswitch_garbled_netlist_gives_no_figure(tmp_path):
+    text = (CASES / "topswitch_standin.spice").read_text().replace(".ends tc_topswitch", "")
+    _, figures = run_bench(tmp_path, "topswitch.sp", None, text)
+    assert "ron_ohm" not in figures and "leak_na" not in figures
+
+
+def kit_run(tmp_path, monkeypatch, bench):
+    """A switch bench at tt on the kit's own devices, with the kit's .spiceinit beside the deck."""
+    shutil.copy(tech.kit_path(tech.SPICEINIT_FILE), tmp_path / ".spiceinit")
+    monkeypatch.setenv("PDK_ROOT", str(tech.pdk_root()))
+    monkeypatch.setenv("PDK", tech.KIT)
+    models = f".lib {tech.kit_path(tech.MOS_HV_CORNER_FILE)} mos_tt\n.temp 27"
+    return run_bench(tmp_path, bench, "switches_kit.spice", models)
+
+
+def test_swpair_on_kit_devices(tmp_path, monkeypatch):
+    result, figures = kit_run(tmp_path, monkeypatch, "swpair.sp")
+    assert "ra_vcm" in figures, result.stdout[-2000:] + result.stderr[-2000:]
+    # the two devices are the same, and the body effect raises both at VCM
+    assert figures["ra_0"] == figures["rb_0"] and figures["ra_vcm"] == figures["rb_vcm"]
+    assert 0 < figures["ra_0"] < figures["ra_vcm"]
+
+
+def test_topswitch_on_kit_devices(tmp_path, monkeypatch):
+    result, figures = kit_run(tmp_path, monkeypatch, "topswitch.sp")
+    assert "leak_na" in figures, result.stdout[-2000:] + result.stderr[-2000:]
+    assert figures["ron_ohm"] > 0
+    # with TOP at 0 V the off switch conducts from VCM, and TOP charges up
+    assert figures["leak_0v_na"] > 0
+    assert figures["leak_na"] == abs(figures["leak_0v_na"])

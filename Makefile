@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := tc_mos_n tc_mos_p tc_ring tc_ring_ntap tc_capunit tc_ccarray tc_dac
+CELLS := tc_mos_n tc_mos_p tc_ring tc_ring_ntap tc_capunit tc_ccarray tc_dac tc_mos_iso tc_swpair tc_topswitch
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard taucap/*.py taucap/primitives/*.py)
@@ -24,13 +24,15 @@ netlists:
 test: all
 	$(PYTHON) -m pytest -q
 
-# our own layout check and LU.b script on every built cell; the named cells
-# must have a closed guard ring. Both run, so one failure does not hide the other.
-RINGED := tc_ring tc_ring_ntap tc_capunit tc_ccarray tc_dac
+# our own layout check, LU.b script and finder of shapes drawn twice on every
+# built cell; the named cells must have a closed guard ring. All three run, so
+# one failure does not hide another.
+RINGED := tc_ring tc_ring_ntap tc_capunit tc_ccarray tc_dac tc_swpair tc_topswitch
 check: all
 	status=0; \
 	$(PYTHON) -m taucap.checks.layout_check $(GDS) $(RINGED:%=--ring %) || status=1; \
 	$(PYTHON) -m taucap.checks.rule_lub $(GDS) || status=1; \
+	$(PYTHON) -m taucap.checks.shapes $(GDS) || status=1; \
 	exit $$status
 
 signoff: all

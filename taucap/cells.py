@@ -6,7 +6,10 @@ from taucap.primitives.draw import box, cut_array, export, port
 from taucap.primitives.cap_array import cap_array
 from taucap.primitives.dac_array import dac_array
 from taucap.primitives.guard_ring import guard_ring, tap
+from taucap.primitives.draw import terminals
 from taucap.primitives.mos import mos
+from taucap.primitives.switch_pair import DUMMY_GATE, switch_pair
+from taucap import sizing
 
 
 def new_layout():
@@ -86,6 +89,76 @@ def tc_dac(layout):
     return dac_array(layout, name="tc_dac")
 
 
+def tc_mos_iso(layout):
+    """Two-finger hv nmos in an isolated p-well, its bulk B and the well ring NW apart from VSS."""
+    top = layout.create_cell("tc_mos_iso")
+    device = mos(layout, "nmos", w=1.0, l=0.45, fingers=2, name="tc_mos_iso_device", isolated=True)
+    trans = _place(top, device)
+    export(top, device, trans, {"S": "S", "D": "D", "G": "G", "B": "B", "NW": "NW"})
+    outer = device.bbox()
+    x = outer.left * tech.DBU - 1.5
+    tap(top, "ptap", x - 0.6, 0.0, x, 1.0)
+    port(top, "Metal1", "VSS", x - 0.6, 0.0, x, 1.0)
+    return top
+
+
+SWITCH_MARGIN = 1.0
+
+
+def _ringed_row(layout, name, row, ports):
+    """A finger row in a ptap guard ring with its Metal1 wall, the end dummies' gate
+    strap taken up to the wall's top side on Metal2."""
+    top = layout.create_cell(name)
+    bounds = row.bbox()
+    width = bounds.width() * tech.DBU + 2 * SWITCH_MARGIN
+    height = bounds.height() * tech.DBU + 2 * SWITCH_MARGIN + 1.0
+    ring = guard_ring(layout, width, height, kind="ptap", wall_top="Metal1", name=f"{name}_ring")
+    export(top, ring, _place(top, ring), {"VSS": "VSS"})
+    trans = _place(top, row, SWITCH_MARGIN - bounds.left * tech.DBU, SWITCH_MARGIN - bounds.bottom * tech.DBU)
+    export(top, row, trans, ports)
+
+    # dummy gates to the wall
+    metal, strap = terminals(row)[DUMMY_GATE]
+    strap = strap.transformed(trans)
+    x1, x2 = strap.left * tech.DBU, strap.right * tech.DBU
+    wall = guard_ring_width(ring)
+    box(top, "Metal2", x1, strap.top * tech.DBU, x2, height + wall - 0.1)
+    cut_array(top, "Via1", x1, height + 0.1, x2, height + wall - 0.1)
+    return top
+
+
+def guard_ring_width(ring):
+    """Width of a guard ring's wall, from its cell's outline and its inner box at the origin."""
+    return -ring.bbox().left * tech.DBU
+
+
+def tc_swpair(layout):
+    """Matched hv nmos pair with common source and gate, in its guard ring.
+
+    The fingers go in two-finger units ABBABAAB twice, so both devices share
+    their centroid, have eight drain columns each and one end of the row each."""
+    row = switch_pair(layout, "nmos", SWPAIR_W, SWPAIR_L, SWPAIR_PATTERN,
+                      {"A": ("S", "DA"), "B": ("S", "DB")}, {"A": "G", "B": "G"}, name="tc_swpair_row")
+    return _ringed_row(layout, "tc_swpair", row, {"DA": "DA", "DB": "DB", "S": "S", "G": "G"})
+
+
+def tc_topswitch(layout):
+    """Top plate switch from TOP to VCM and its half-size dummy on TOP, as one
+    interdigitated row (A B A twice) in its guard ring."""
+    finger = round(sizing.topswitch_finger_width() * 1e6, 3)
+    pattern = "ABA" * (sizing.TOPSW_FINGERS // 2)
+    row = switch_pair(layout, "nmos", finger, round(sizing.TOPSW_LENGTH * 1e6, 3), pattern,
+                      {"A": ("VCM", "TOP"), "B": ("TOP", "TOP")}, {"A": "TOPSW", "B": "TOPSWB"},
+                      name="tc_topswitch_row")
+    return _ringed_row(layout, "tc_topswitch", row, {"TOP": "TOP", "VCM": "VCM", "TOPSW": "TOPSW", "TOPSWB": "TOPSWB"})
+
+
+SWPAIR_W = 8.0
+# 0.9 um gates, twice the minimum, halve the Monte Carlo spread at the same Ron
+SWPAIR_L = 0.9
+SWPAIR_PATTERN = "".join(2 * unit for unit in "ABBABAAB" * 2)
+
+
 CELLS = {
     "tc_mos_n": tc_mos_n,
     "tc_mos_p": tc_mos_p,
@@ -94,4 +167,7 @@ CELLS = {
     "tc_capunit": tc_capunit,
     "tc_ccarray": tc_ccarray,
     "tc_dac": tc_dac,
+    "tc_mos_iso": tc_mos_iso,
+    "tc_swpair": tc_swpair,
+    "tc_topswitch": tc_topswitch,
 }

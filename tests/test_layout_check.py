@@ -293,8 +293,9 @@ def test_vss_label_on_a_cut_off_piece_fails(tmp_path, places):
 def isolated_layout(join):
     """An hv nmos in an isolated p-well with its p+ tie beside it, and a substrate tie on VSS.
 
-    join is "source" for a Metal1 strap from the well's tie to the source, "vss"
-    for a strap to the substrate tie, or None for a floating tie."""
+    join is "source" for a Metal1 strap from the well's tie to the source, "port"
+    for a label B of its own on the tie, "vss" for a strap to the substrate tie,
+    or None for a floating tie."""
     layout = cells.new_layout()
     top = layout.create_cell("isolated")
     device = mos(layout, "nmos", w=1.0, l=0.45, fingers=1, name="isolated_device")
@@ -312,16 +313,19 @@ def isolated_layout(join):
         box(top, "Metal1", -1.4, -0.5, 0.1, -0.2)
     elif join == "vss":
         box(top, "Metal1", -6.0, 0.3, -0.8, 0.6)
+    elif join == "port":
+        port(top, "Metal1", "B", -1.4, 0.0, -0.8, 1.0)
     return layout
 
 
-@pytest.mark.parametrize("join", ["source", None, "vss"])
+@pytest.mark.parametrize("join", ["source", "port", None, "vss"])
 def test_isolated_well_tie_joins_its_device(tmp_path, join):
     ok, lines = layout_check.check_file(write(tmp_path, isolated_layout(join)))
-    assert ok is (join == "source"), lines
+    assert ok is (join in ("source", "port")), lines
     assert any("substrate ties: 1, all joined to VSS in metal" in line for line in lines), lines
-    if join == "source":
-        assert any("isolated-well ties: 1, each joined to a source or drain in its well" in line for line in lines)
+    if join in ("source", "port"):
+        assert any("isolated-well ties: 1, each joined to a source or drain in its well or to a port of its own"
+                   in line for line in lines), lines
     else:
         assert any("isolated-well tie at (-1.400, 0.000; -0.800, 1.000) is not joined in metal to a source or drain"
                    in line for line in lines), lines
@@ -382,3 +386,27 @@ def test_garbled_layout_fails(tmp_path):
 def test_unknown_kit_fails(tmp_path):
     with pytest.raises(layout_check.CheckError, match="nokit"):
         layout_check.check_file(write(tmp_path, ring_layout()), kit="nokit")
+
+
+def test_isolated_nmos_cell_passes_with_its_bulk_port(tmp_path):
+    layout = cells.new_layout()
+    cells.tc_mos_iso(layout)
+    ok, lines = layout_check.check_file(write(tmp_path, layout))
+    assert ok, lines
+    assert any("isolated-well ties: 1, each joined" in line for line in lines), lines
+
+
+@pytest.mark.parametrize("leave", [False, True])
+def test_top_switch_row_is_exempt_but_its_wiring_is_not(tmp_path, leave):
+    # TOP's straps and strips inside the switch's row cannot have VSS below them,
+    # but a TOP wire that leaves the row must.
+    layout = cells.new_layout()
+    top = cells.tc_topswitch(layout)
+    if leave:
+        box(top, "Metal2", 4.2, -6.0, 5.2, 1.2)
+    ok, lines = layout_check.check_file(write(tmp_path, layout), ring=True)
+    assert ok is not leave, lines
+    if leave:
+        assert any("TOP unshielded on Metal2" in line for line in lines), lines
+    else:
+        assert any("TOP: 0 shapes outside 0 pair cells and 1 device cells" in line for line in lines), lines

@@ -8,7 +8,9 @@ from taucap.primitives.cap_array import block_shape, cap_array, placement
 from taucap.primitives.cap_unit import GEOMETRY, cap_unit
 from taucap.primitives.draw import um
 from taucap.primitives.guard_ring import guard_ring
-from taucap.primitives.mos import mos
+from taucap.primitives.draw import terminals
+from taucap.primitives.mos import mos, mos_row
+from taucap.primitives.switch_pair import orient, switch_pair
 
 
 def flat(cell, name):
@@ -41,6 +43,7 @@ def rejected(build, **arguments):
     dict(fingers=0),
     dict(fingers=1.5),
     dict(l=0.4512),
+    dict(kind="pmos", isolated=True),
 ])
 def test_mos_rejects(arguments):
     assert rejected(mos, **arguments)
@@ -228,3 +231,73 @@ def test_ring_gap_on_metal3():
         assert (flat(ring, via) & opening).is_empty()
     for name in ("Activ", "Metal1", "Metal2", "Metal4", "TopMetal1"):
         assert closed_loop(flat(ring, name)), name
+
+
+# finger rows and switch pairs
+
+COMMON_SOURCE = {"A": ("S", "DA"), "B": ("S", "DB")}
+
+
+def test_orient_shares_every_column():
+    assert orient("ABBA", COMMON_SOURCE) == ["DA", "S", "DB", "S", "DA"]
+    assert orient("ABA", {"A": ("VCM", "TOP"), "B": ("TOP", "TOP")}) == ["VCM", "TOP", "TOP", "VCM"]
+
+
+@pytest.mark.parametrize("pattern, devices", [
+    ("AB", {"A": ("S", "DA"), "B": ("T", "DB")}),
+    ("ABA", COMMON_SOURCE),
+    ("ABC", COMMON_SOURCE),
+    ("", COMMON_SOURCE),
+])
+def test_orient_refuses(pattern, devices):
+    with pytest.raises(ValueError):
+        orient(pattern, devices)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(kind="nmos", w=2.0, l=0.45, columns=["S", "D"], gates=["G", "G"], name="x"),
+    dict(kind="nmos", w=2.0, l=0.44, columns=["S", "D"], gates=["G"], name="x"),
+    dict(kind="nmos", w=2.003, l=0.45, columns=["S", "D"], gates=["G"], name="x"),
+    dict(kind="nmos", w=0.3, l=0.45, columns=["S", "D"], gates=["G"], name="x"),
+    dict(kind="bjt", w=2.0, l=0.45, columns=["S", "D"], gates=["G"], name="x"),
+])
+def test_mos_row_rejects(arguments):
+    assert rejected(mos_row, **arguments)
+
+
+def test_switch_pair_rejects_a_third_device():
+    assert rejected(switch_pair, kind="nmos", w=2.0, l=0.45, pattern="ABBA",
+                    devices={**COMMON_SOURCE, "C": ("S", "DC")}, gates={"A": "G", "B": "G", "C": "G"}, name="x")
+
+
+def test_switch_pair_terminals_and_dummies():
+    layout = cells.new_layout()
+    row = switch_pair(layout, "nmos", 2.0, 0.45, "ABBA", COMMON_SOURCE, {"A": "GA", "B": "GB"}, name="pair")
+    assert set(terminals(row)) == {"DA", "S", "DB", "GA", "GB", "DG"}
+    # four fingers and one end dummy on each side
+    assert flat(row, "GatPoly").count() == 6
+    # the dummies' gate strap is the one farthest above the row
+    assert terminals(row)["DG"][1].bottom > max(terminals(row)[name][1].top for name in ("GA", "GB"))
+
+
+def test_swpair_pattern_is_balanced():
+    columns = orient(cells.SWPAIR_PATTERN, COMMON_SOURCE)
+    fingers = list(cells.SWPAIR_PATTERN)
+    centroid = {letter: sum(i for i, f in enumerate(fingers) if f == letter) / fingers.count(letter) for letter in "AB"}
+    assert centroid["A"] == centroid["B"]
+    assert columns.count("DA") == columns.count("DB")
+    assert {fingers[0], fingers[-1]} == {"A", "B"}
+
+
+def test_isolated_nmos_well():
+    layout = cells.new_layout()
+    cell = mos(layout, "nmos", w=1.0, l=0.45, fingers=2, name="iso", isolated=True)
+    assert set(terminals(cell)) == {"S", "D", "G", "B", "NW"}
+    active = flat(cell, "Activ")
+    buried = flat(cell, "nBuLay")
+    ring = flat(cell, "NWell")
+    assert closed_loop(ring)
+    # nmosi.b and nmosi.c: nBuLay 1.24 um around the well's active, NWell 0.39 um from it
+    inside = active - ring
+    assert (inside.sized(um(tech.rule("nmosi_b"))) - buried).is_empty()
+    assert (inside.sized(um(tech.rule("nmosi_c"))) & ring).is_empty()

@@ -180,9 +180,9 @@ def loose_labels(layout, top, indices):
     return found
 
 
-def pair_cells(layout, top, indices):
-    """Cells that draw MIM themselves, and the bounding boxes of their instances in top coordinates."""
-    mim = indices["MIM"]
+def pair_cells(layout, top, indices, layer="MIM"):
+    """Cells that draw MIM (or another layer) themselves, and the bounding boxes of their instances in top coordinates."""
+    mim = indices[layer]
     pairs = {cell.cell_index() for cell in layout.each_cell()
              if cell.cell_index() != top.cell_index() and not cell.shapes(mim).is_empty()}
     boxes = []
@@ -325,7 +325,12 @@ def _uncovered_sides(region, cover, exempt, ends, reach):
 
 
 def judge_shields(layout, top, indices, nets, found, layers, pair_boxes, rings, vss, has_mim, no_top=False):
-    """VSS below every TOP shape outside the pair cells, and VSS beside it outside every ring."""
+    """VSS below every TOP shape outside the pair cells and the device cells, and VSS
+    beside it outside every ring.
+
+    A device cell (one that draws gate poly itself, such as the top plate
+    switch's row) holds TOP down to its diffusion, where no plane can lie below,
+    so it is judged like a pair cell and only the wiring between cells is."""
     dbu = layout.dbu
     top_nets = [(net, trans) for circuit, net, trans in found if "TOP" in nets.labels(circuit, net)]
     if top_nets and no_top:
@@ -334,8 +339,9 @@ def judge_shields(layout, top, indices, nets, found, layers, pair_boxes, rings, 
         if has_mim and not no_top:
             return False, ["TOP: no TOP label, but the cell holds MIM and is not named as a cell without TOP"]
         return True, ["TOP: no TOP label, " + ("named as a cell without TOP" if no_top else "and no MIM")]
+    device_boxes = pair_cells(layout, top, indices, "GatPoly")[1]
     pairs = db.Region()
-    for box in pair_boxes:
+    for box in pair_boxes + device_boxes:
         pairs.insert(box)
     pairs.merge()
 
@@ -369,7 +375,7 @@ def judge_shields(layout, top, indices, nets, found, layers, pair_boxes, rings, 
             pieces.append((piece.area(), metal, below, piece.bbox()))
     pieces.sort(key=lambda item: (-item[0], tech.METALS.index(item[1]), item[3].left, item[3].bottom))
 
-    lines = [f"TOP: {judged} shapes outside {len(pair_boxes)} pair cells, "
+    lines = [f"TOP: {judged} shapes outside {len(pair_boxes)} pair cells and {len(device_boxes)} device cells, "
              + (f"{len(pieces)} uncovered, largest first" if pieces else "all over VSS")]
     for area, metal, below, box in pieces[:SHOWN]:
         shield = f"no VSS on {below}" if below else "no metal below"
@@ -475,17 +481,18 @@ def judge_ties(layout, top, indices, nets, found, layers, vss):
 
 
 def _judge_wells(ties, wells, ndiff, nets, found, layers, dbu):
-    """Each isolated-well tie must share a net with an n+ source or drain in its own well.
+    """Each isolated-well tie must share a net with an n+ source or drain in its own
+    well, or be brought out as a port of its own other than VSS.
 
-    Each isolated nmos has its bulk on one of its own terminals (VG, CB's top or
-    the pull-down's middle node), so a tie that reaches no source or drain of its
-    well leaves the well floating or on a net of no device in it. LVS compares
-    the bulk terminal itself."""
+    An isolated nmos has its bulk on one of its own terminals (VG, CB's top or
+    the pull-down's middle node), or, in a test cell, on a port of its own. A tie
+    that reaches neither leaves the well floating, and one on VSS only would make
+    the well pointless. LVS compares the bulk terminal itself."""
     diffusion = []
     for circuit, net, trans in found:
         shapes = nets.shapes(net, trans, layers["diffusion"])
         if not shapes.interacting(wells).is_empty():
-            diffusion.append(shapes)
+            diffusion.append((shapes, nets.labels(circuit, net) - {"VSS"}))
     bad = []
     for tie in sorted(ties.each(), key=lambda piece: (piece.bbox().left, piece.bbox().bottom)):
         well = wells.interacting(db.Region(tie))
@@ -493,15 +500,17 @@ def _judge_wells(ties, wells, ndiff, nets, found, layers, dbu):
         if devices.is_empty():
             bad.append(f"isolated-well tie at {_box(tie.bbox(), dbu)} has no n+ source or drain in its well")
             continue
-        joined = any(not shapes.interacting(db.Region(tie)).is_empty() and not shapes.interacting(devices).is_empty()
-                     for shapes in diffusion)
+        joined = any(not shapes.interacting(db.Region(tie)).is_empty()
+                     and (labels or not shapes.interacting(devices).is_empty())
+                     for shapes, labels in diffusion)
         if not joined:
             bad.append(f"isolated-well tie at {_box(tie.bbox(), dbu)} is not joined in metal to a source or drain "
-                       "of a device in its well")
+                       "of a device in its well, nor to a port other than VSS")
     if bad:
-        return False, [f"isolated-well ties: {ties.count()}, {len(bad)} not joined to a source or drain in its well, "
-                       "first by position"] + bad[:SHOWN]
-    return True, [f"isolated-well ties: {ties.count()}, each joined to a source or drain in its well"]
+        return False, [f"isolated-well ties: {ties.count()}, {len(bad)} not joined to a source or drain in its well "
+                       "or a port of its own, first by position"] + bad[:SHOWN]
+    return True, [f"isolated-well ties: {ties.count()}, each joined to a source or drain in its well "
+                  "or to a port of its own"]
 
 
 def judge(layout, top, kit=tech.KIT, ring=False, no_top=False):

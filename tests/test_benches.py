@@ -23,12 +23,17 @@ def run_bench(tmp_path, bench, standin, params=""):
     deck = tmp_path / bench
     deck.write_text(f"{title}\n.param vdd=3.3\n{stand}\n{params}\n{body}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return result, printed(result.stdout)
+
+
+def printed(text):
+    """The figures that a run printed as name = number."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return figures
 
 
 def weight(c_a, c_b, c_p):
@@ -97,12 +102,7 @@ def run_kit_deck(folder, deck):
         pytest.fail("ngspice is not on PATH")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                             timeout=120, env={**os.environ, "PDK": tech.KIT})
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return result, printed(result.stdout)
 
 
 def test_topswitch_ron_matches_sizing():

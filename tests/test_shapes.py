@@ -49,42 +49,30 @@ def test_box_and_polygon_of_one_outline_fail():
     assert [count for _, _, count in found_names(layout)] == [2]
 
 
-def test_boxes_one_grid_step_apart_pass():
+@pytest.mark.parametrize("second", [("Metal1", 1.001), ("Metal2", 1.0)])
+def test_boxes_one_grid_step_apart_or_on_two_layers_pass(second):
+    layer, right = second
     layout = cells.new_layout()
     cell = layout.create_cell("case")
     box(cell, "Metal1", 0, 0, 1, 1)
-    box(cell, "Metal1", 0, 0, 1.001, 1)
+    box(cell, layer, 0, 0, right, 1)
     assert found_names(layout) == []
 
 
-def test_same_box_on_two_layers_passes():
-    layout = cells.new_layout()
-    cell = layout.create_cell("case")
-    box(cell, "Metal1", 0, 0, 1, 1)
-    box(cell, "Metal2", 0, 0, 1, 1)
-    assert found_names(layout) == []
-
-
-def test_same_box_in_parent_and_child_passes():
+@pytest.mark.parametrize("where, places, found", [
     # the child is placed without offset, so the flattened cell would hold the box twice
+    ("parent and child", [0], []),
+    ("child twice", [0, 5000], [("child", "%d/%d" % tech.layer("Metal1"), 2)]),
+])
+def test_only_shapes_of_one_cell_count(where, places, found):
     layout = cells.new_layout()
     parent = layout.create_cell("parent")
     child = layout.create_cell("child")
-    box(parent, "Metal1", 0, 0, 1, 1)
+    box(parent if where == "parent and child" else child, "Metal1", 0, 0, 1, 1)
     box(child, "Metal1", 0, 0, 1, 1)
-    parent.insert(db.CellInstArray(child.cell_index(), db.Trans()))
-    assert found_names(layout) == []
-
-
-def test_duplicate_inside_a_child_is_found_there():
-    layout = cells.new_layout()
-    parent = layout.create_cell("parent")
-    child = layout.create_cell("child")
-    box(child, "Metal1", 0, 0, 1, 1)
-    box(child, "Metal1", 0, 0, 1, 1)
-    for x in (0, 5000):
+    for x in places:
         parent.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(x, 0))))
-    assert found_names(layout) == [("child", "%d/%d" % tech.layer("Metal1"), 2)]
+    assert found_names(layout) == found
 
 
 @pytest.mark.parametrize("twice, code", [(False, 0), (True, 1)])

@@ -128,11 +128,11 @@ def test_garbled_netlist_fails(tmp_path):
 GOOD = {"ra_0": "1.0e+02", "rb_0": "1.01e+02", "ra_vcm": "2.0e+02", "rb_vcm": "2.01e+02"}
 
 
-@pytest.mark.parametrize("name, text, says", [("rb_0", "1.2.3", "rb_0 is no positive"),
-                                              ("rb_0", "", "rb_0 is no positive"),
-                                              ("ra_vcm", "1.0e+02 Ohm", "ra_vcm is no positive"),
-                                              ("ra_vcm", "nan", "ra_vcm is no positive"),
-                                              ("rb_vcm", "inf", "rb_vcm is no positive"),
+@pytest.mark.parametrize("name, text, says", [("rb_0", "1.2.3", "rb_0 has no readable value"),
+                                              ("rb_0", "", "rb_0 has no readable value"),
+                                              ("ra_vcm", "1.0e+02 Ohm", "ra_vcm has no readable value"),
+                                              ("ra_vcm", "nan", "ra_vcm has no readable value"),
+                                              ("rb_vcm", "inf", "rb_vcm has no readable value"),
                                               ("ra_0", "0", "ra_0 is no positive"),
                                               ("rb_vcm", "-2.0e+02", "rb_vcm is no positive"),
                                               ("ra_0", None, "no value of ra_0")])

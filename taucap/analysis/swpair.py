@@ -1,11 +1,8 @@
 """Post script of the swpair bench: on-resistance mismatch of the two devices of tc_swpair."""
-import math
-import os
-import re
 import sys
-from pathlib import Path
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+from taucap.analysis import weights
+
 # the source voltage of each of the bench's points
 POINTS = {"0": 0.0, "vcm": 1.5}
 NAMES = [f"r{device}_{point}" for point in POINTS for device in "ab"]
@@ -17,23 +14,13 @@ class PairError(RuntimeError):
 
 def read_log(text, source="log"):
     """The on-resistances {name: Ohm} that the swpair bench printed; every name once, every value positive."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = LINE.match(line)
-        if not match or match[1] not in NAMES:
-            continue
-        name, words = match[1], match[2].split()
-        try:
-            value = float(words[0]) if len(words) == 1 else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or value <= 0:
-            raise PairError(f"{source}:{number}: {name} is no positive resistance: {line.strip()!r}")
-        if name in values:
-            raise PairError(f"{source}:{number}: {name} is printed twice")
-        values[name] = value
-    if missing := [name for name in NAMES if name not in values]:
-        raise PairError(f"{source}: no value of {', '.join(missing)}")
+    try:
+        values = weights.read_log(text, NAMES, source)
+    except weights.WeightError as error:
+        raise PairError(str(error)) from None
+    for name, value in values.items():
+        if value <= 0:
+            raise PairError(f"{source}: {name} is no positive resistance: {value:g}")
     return values
 
 
@@ -56,23 +43,10 @@ def main(argv=None):
     if len(argv) > 1:
         print(f"swpair: give one log at most, not {len(argv)}", file=sys.stderr)
         return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("swpair: give the bench's log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    path = weights.log_path(argv, "swpair")
+    if path is None:
         return 2
-    try:
-        if not path.is_file():
-            raise PairError(f"{path}: no such log")
-        result = figures(read_log(path.read_text(errors="replace"), source=str(path)))
-    except PairError as error:
-        print(f"swpair: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return weights.print_figures("swpair", path, lambda text: figures(read_log(text, source=str(path))), (PairError,))
 
 
 if __name__ == "__main__":

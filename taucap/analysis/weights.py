@@ -121,6 +121,17 @@ def deck_seed(path):
     return int(found[0])
 
 
+def log_path(argv, tool):
+    """The log named first on the command line, else run.log in signoff's run folder;
+    None, with a message, when there is neither."""
+    if argv:
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    print(f"{tool}: give the bench's log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    return None
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     try:
@@ -129,12 +140,8 @@ def main(argv=None):
     except WeightError as error:
         print(f"weights: {error}", file=sys.stderr)
         return 2
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("weights: give the bench's log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    path = log_path(argv, "weights")
+    if path is None:
         return 2
     if seed is None:
         # The deck beside the log, as signoff leaves it in each run's folder. signoff
@@ -148,12 +155,19 @@ def main(argv=None):
         except WeightError as error:
             print(f"weights: {error}", file=sys.stderr)
             return 2
+    return print_figures("weights", path, lambda text: figures(read_log(text), vref, seed),
+                         (WeightError, sar.LoopError))
+
+
+def print_figures(tool, path, compute, errors):
+    """Print the figures that compute makes of the log's text; 1, with a one-line
+    message, for a missing log or any of errors."""
     try:
         if not path.is_file():
-            raise WeightError(f"{path}: no such log")
-        result = figures(read_log(path.read_text(errors="replace")), vref, seed)
-    except (WeightError, sar.LoopError) as error:
-        print(f"weights: {error}", file=sys.stderr)
+            raise errors[0](f"{path}: no such log")
+        result = compute(path.read_text(errors="replace"))
+    except errors as error:
+        print(f"{tool}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

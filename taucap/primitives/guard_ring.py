@@ -46,7 +46,7 @@ def _cuts(via, strip, keep_inside, enclosure):
     return cuts
 
 
-def _sides(outer, inner, trim):
+def ring_sides(outer, inner, trim):
     """The four sides of a rectangular ring, the vertical ones trimmed at both ends."""
     return [
         db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
@@ -97,7 +97,7 @@ def guard_ring(layout, inner_width, inner_height, kind="ptap", wall_top="TopMeta
     tap_ring = db.Region(tap_outer) - db.Region(tap_outer.enlarged(-um(tap_width), -um(tap_width)))
     cell.shapes(layer_index(cell, "Activ")).insert(tap_ring)
     width, space, enclosure, _ = tech.via_rules("Cont")
-    for strip in _sides(tap_outer, tap_outer.enlarged(-um(tap_width), -um(tap_width)), um(space)):
+    for strip in ring_sides(tap_outer, tap_outer.enlarged(-um(tap_width), -um(tap_width)), um(space)):
         cell.shapes(layer_index(cell, "Cont")).insert(_cuts("Cont", strip, tap_ring, enclosure))
     if kind == "ptap":
         edge = um(tech.rule("pSD_c1"))
@@ -122,7 +122,7 @@ def guard_ring(layout, inner_width, inner_height, kind="ptap", wall_top="TopMeta
         via = tech.VIAS[upper]
         width, space, low, high = tech.via_rules(via)
         both = metal_region[lower] & metal_region[upper]
-        for strip in _sides(outer, inner, um(space + max(low, high))):
+        for strip in ring_sides(outer, inner, um(space + max(low, high))):
             cell.shapes(layer_index(cell, via)).insert(_cuts(via, strip, both, max(low, high)))
 
     # terminal on the Metal1 ring, bottom side

@@ -5,6 +5,7 @@ import klayout.db as db
 
 from taucap import tech
 from taucap.primitives.draw import box, cut_array, cut_count, layer_index, terminal, terminals, um
+from taucap.primitives.guard_ring import ring_sides
 
 KINDS = {"nmos": tech.NMOS_HV, "pmos": tech.PMOS_HV}
 
@@ -101,16 +102,19 @@ def mos(layout, kind="nmos", w=1.0, l=0.45, fingers=1, name=None, isolated=False
         box(cell, "Metal2", left, y - 0.145, right, y + 0.145)
         terminal(cell, "Metal2", "D", left, y - 0.145, right, y + 0.145)
 
-    # thick oxide and implant
-    poly = db.Box(0, int(-ENDCAP * 1000), int(width * 1000), int((top + BAR) * 1000))
+    _oxide(cell, kind, width, w, -ENDCAP, top + BAR)
+    return cell
+
+
+def _oxide(cell, kind, width, w, poly_bottom, poly_top):
+    """Thick oxide over the gates and, for a pmos, its implant and NWell."""
     extent = tech.rule("TGO_c")
-    x1, y1, x2, y2 = -tech.rule("TGO_a"), poly.bottom / 1000 - extent, width + tech.rule("TGO_a"), poly.top / 1000 + extent
+    x1, y1, x2, y2 = -tech.rule("TGO_a"), poly_bottom - extent, width + tech.rule("TGO_a"), poly_top + extent
     box(cell, "ThickGateOx", x1, y1, x2, y2)
     if kind == "pmos":
         box(cell, "pSD", -tech.rule("pSD_c"), y1 + 0.12, width + tech.rule("pSD_c"), y2 - 0.12)
         well = tech.rule("NW_c1")
         box(cell, "NWell", min(x1, -well), min(y1, -well), max(x2, width + well), max(y2, w + well))
-    return cell
 
 
 # isolated p-well
@@ -162,16 +166,6 @@ def isolated_well(layout, device, name):
     for pin, (metal, shape) in pins.items():
         cell.shapes(layer_index(cell, metal)).insert(shape, layout.properties_id({"terminal": pin}))
     return cell
-
-
-def ring_sides(outer, inner, trim):
-    """The four sides of a rectangular ring, the vertical ones trimmed at both ends."""
-    return [
-        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        db.Box(outer.left, inner.top, outer.right, outer.top),
-        db.Box(outer.left, inner.bottom + trim, inner.left, inner.top - trim),
-        db.Box(inner.right, inner.bottom + trim, outer.right, inner.top - trim),
-    ]
 
 
 # rows of fingers with their own nets
@@ -267,15 +261,7 @@ def mos_row(layout, kind, w, l, columns, gates, name, strap=ROW_STRAP, outermost
         used = [x + DIFF_END + CONTACT + GATE_TO_CONTACT + l / 2 for x, name_ in zip(xs, gates) if name_ == net]
         terminal(cell, "Metal2", net, min(used) - via / 2 - 0.05, bottom, max(used) + via / 2 + 0.05, top)
 
-    # thick oxide and implant
-    extent = tech.rule("TGO_c")
-    x1, y1 = -tech.rule("TGO_a"), -ENDCAP - extent
-    x2, y2 = width + tech.rule("TGO_a"), head + CONTACT + DIFF_END + extent
-    box(cell, "ThickGateOx", x1, y1, x2, y2)
-    if kind == "pmos":
-        box(cell, "pSD", -tech.rule("pSD_c"), y1 + 0.12, width + tech.rule("pSD_c"), y2 - 0.12)
-        well = tech.rule("NW_c1")
-        box(cell, "NWell", min(x1, -well), min(y1, -well), max(x2, width + well), max(y2, w + well))
+    _oxide(cell, kind, width, w, -ENDCAP, head + CONTACT + DIFF_END)
     return cell
 
 

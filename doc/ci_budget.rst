@@ -60,6 +60,31 @@ same three steps of the fault run one after the other under ``taskset -c 0,1``
 took 3.2 s, and ``make check`` took 2.2 s on 2 cores and on 8. A whole
 ``.ci/run`` was not repeated on 2 cores for these, since they add seconds.
 
+The switch primitives came next: ``tc_mos_iso`` and ``tc_swpair`` in
+``signoff/primitives.toml`` with the ``swpair`` bench, its 40-sample row
+``pair_match_mc`` and the ``iso_tie_float`` fault, ``tc_topswitch`` in
+``signoff/frontend.toml`` with the ``topswitch`` bench, the shape finder in
+``make check`` and 80 more tests. ``.ci/run`` on commit bd6cda2 took 871 s on
+8 cores and 1140 s under ``taskset -c 0,1``, each in a fresh clone with an
+empty HOME, 19 minutes against the 55 that CI may take. The new steps were also
+timed alone on the tree of that commit, one after the other:
+
+==============================================  ========  ========
+Step                                            8 cores   2 cores
+==============================================  ========  ========
+``make test`` (pytest, 496 tests)               21 s      21 s
+``make check`` (three scripts, 10 cells)        2.7 s     2.8 s
+``tc_topswitch``: drc, lvs and pex              5.4 s     8.1 s
+``topswitch`` bench, three corners              1.5 s     1.5 s
+``swpair`` bench, 40 samples at tt              5.7 s     8.2 s
+``signoff run signoff/primitives.toml``         18 s      35 s
+==============================================  ========  ========
+
+In the two ``.ci/run`` logs, signoff reported for the frontend 25 and 41 s of
+drc, 68 and 75 s of pex, 155 and 412 s of spec and 665 and 660 s of faults,
+on 8 and on 2 cores. The new cells add seconds, and the faults of ``tc_dac``
+remain most of the run.
+
 Reduced conversion
 ------------------
 

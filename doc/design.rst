@@ -268,8 +268,9 @@ two layers down.
 check``):
 
 - Each guard ring's tap and Metal1 close around every device inside it.
-- Every ``TOP`` shape outside the pair cells has VSS or ``TOP`` on the layer
-  below. One space of that layer is allowed where ``TOP`` steps up.
+- Every ``TOP`` shape outside the pair cells and the device cells (cells that
+  draw gate poly themselves) has VSS or ``TOP`` on the layer below. One space
+  of that layer is allowed where ``TOP`` steps up.
 - Outside the guard rings, every ``TOP`` wire has VSS on its own layer within
   twice that layer's minimum space, along its whole outline. A side may go bare
   inside a ring, which is where ``TOP`` enters the array, and where ``TOP``
@@ -284,8 +285,9 @@ check``):
   to that net in metal, not only through the substrate.
 - A p+ tie over nBuLay is the tie of an isolated p-well, whose bulk is a
   device's terminal (``VG``, CB's top or the pull-down's middle node), so it
-  must be joined in metal to a source or drain of a device in its own well
-  (design review, finding D4). LVS compares the bulk terminal itself.
+  must be joined in metal to a source or drain of a device in its own well, or
+  be a port of its own other than VSS as in ``tc_mos_iso`` (design review,
+  finding D4). LVS compares the bulk terminal itself.
 - A cell that holds MIM must carry a ``TOP`` label unless the command line
   names it with ``--no-top``, and a missing label fails.
 
@@ -294,7 +296,9 @@ which leaves out the Via2 of the bottom-row dummies' tie stacks, must make it
 say "not joined to VSS in metal" (LVS and DRC pass on that copy, since the ties
 still reach VSS through the substrate). The ``top_side_open`` fault, which
 leaves out the second side wire of every TopMetal2 route (the right-hand one of
-``TOP``'s route), must make it say "TOP side bare".
+``TOP``'s route), must make it say "TOP side bare". The ``iso_tie_float``
+fault drops the port ``B`` of ``tc_mos_iso`` and must make it say that the tie
+is joined to no source or drain and no port other than VSS.
 
 ``make check`` also runs our LU.b script, ``taucap/checks/rule_lub.py``, on
 every built cell. Every N+ active outside NWell must lie within 20 um of a
@@ -303,6 +307,13 @@ circle of the limit, rounded toward its centre, so the polygon stays inside
 the circle for any limit and falls short of it by at most 0.0075 um between
 vertices at 20 um. The ``tie_missing`` fault of the primitives, which drops the
 pair cell's tie, must make it fail on ``tc_ccarray``.
+
+The third script of ``make check``, ``taucap/checks/shapes.py``, fails on two
+identical boxes or polygons of one layer in one cell. Until this step, every
+terminal box of ``mos`` and of the pair cells was drawn a second time as a
+plain box of the same outline. ``tests/test_shapes.py`` builds every cell of
+the library with it, and the planted ``shape_twice`` patch, which draws a
+tap's active twice, must be found.
 
 Weights and coupling into B10
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -807,12 +818,123 @@ whole block is 50,000 um2, so the array alone is nearly twice it. The plan
 estimates about 45 um2 a pair for a mirrored 2 x 2 tile of one bit's pairs. That
 tile is not drawn yet; the reason of the pending row ``frontend:spec:area`` names it.
 
+Switches
+--------
+
+The switches are drawn as rows of fingers by ``mos_row`` in
+``taucap/primitives/mos.py``. Every column of the row has its own net and every
+finger its own gate net, so two devices can share diffusion wherever their
+fingers meet. Each column's Metal1 strip runs down to a Metal2 strap of its net
+below the row, widened to two Via1 columns below the active area, and each
+gate's contact head runs up on Metal1 to a Metal2 strap above it. Every strap
+is a terminal of the cell, so a caller joins the row by name (``terminals``
+gives name, layer and box). ``mos`` itself keeps its one-device drawing, which
+the pair cell's reset nmos and the older test cells use.
+
+``switch_pair`` builds such a row for two devices A and B of one kind from a
+finger pattern, for example ``ABBA`` or ``ABA`` for a 2:1 ratio. It turns each
+finger so that it shares its left column with the finger before it, and
+refuses a pattern whose neighbours share no net. One end dummy stands at each
+end of the row, shorted on the net of the end column, with its gate on a strap
+of its own (``DG``) that the caller ties to VSS. LVS counts these dummies, so
+the schematics list them.
+
+With ``isolated=True``, ``mos`` places an hv nmos in its own p-well. A p+ tie
+beside the device is the well's terminal ``B``, an NWell ring with an n+ tap
+(terminal ``NW``) closes the well, and nBuLay lies under all of it, 1.24 um
+past the well's active area (nmosi.b) and 0.3 um inside the ring's outer edge.
+The ring keeps 0.8 um from the active area inside it, above nmosi.c and the
+thick-oxide NWell spaces.
+
+Cells
+~~~~~
+
+``tc_swpair`` is the matched pair of the ``pair_match`` row: two hv nmos with
+common source and gate, 16 fingers of 8 um each at 0.9 um, in two-finger
+units ``ABBABAAB`` twice. A and B then share their centroid, have eight drain
+columns each, and each holds one end of the row. ``tc_mos_iso`` is the
+isolated-well nmos with its bulk ``B`` and well ``NW`` as ports of their own
+and a substrate tie on ``VSS``. ``tc_topswitch`` is the top plate switch from
+``TOP`` to ``VCM`` (gate ``TOPSW``) with its half-size dummy on ``TOP`` (gate
+``TOPSWB``, the inverse of ``TOPSW``), as one row ``ABAABA``. The swpair and the
+top switch sit in a ptap guard ring with a Metal1 wall, and their dummy gate
+strap runs up to the wall on Metal2. ``TOPSWB`` is a port of the cell for now,
+and the block will make it from ``TOPSW``.
+
+The layout check judges a TOP shape inside a device cell (one that draws gate
+poly itself, such as the top switch's row) as it does one inside a pair cell,
+because TOP reaches the switch's diffusion there and no VSS plane can lie below
+it. The wiring between cells is judged in full. An isolated-well tie passes
+when it is joined to a source or drain in its well or to a port of its own
+other than VSS, which is how ``tc_mos_iso`` brings out ``B``.
+
+======================  ============  ==========================  ==========================================================
+Device                  Cell          Size (W / L, fingers)       Rule that set it
+======================  ============  ==========================  ==========================================================
+top plate switch        tc_topswitch  27.64 / 0.45 um, 4 x 6.91   Ron at most 300 Ohm at ss_hot with TOP at VCM (finding
+                                                                  T1), from the card's 7456 Ohm um (``make sizing``) with
+                                                                  10 % left for the wiring
+its dummy               tc_topswitch  13.82 / 0.45 um, 2 x 6.91   half the switch, to take up its channel charge on TOP
+row end dummies         every row     one finger of the row       the outer fingers see the same neighbours as the inner
+                                                                  ones; shorted, gate on VSS
+pair devices A and B    tc_swpair     128 / 0.9 um each, 16 x 8   ``pair_match`` over the 40-sample Monte Carlo (below)
+isolated nmos           tc_mos_iso    2 / 0.45 um, 2 x 1          test cell of the primitive, as ``tc_mos_n``
+reset nmos              pair cells    0.3 / 0.45 um, 1            the smallest hv nmos, one in every pair cell
+test nmos, pmos         tc_mos_n, p   2 / 0.45 and 2 / 0.40 um    test cells of ``mos``, minimum lengths
+ring devices            tc_ring(_n)   1 / 0.45 and 1 / 0.40 um    test cells of the guard rings
+======================  ============  ==========================  ==========================================================
+
+The first swpair had 8 fingers of 8 um at 0.45 um a device in ``ABBA`` order,
+and its end columns were A's drain. It met ``pair_match`` by its systematic
+part only after its strips were widened and its pattern changed. With the old
+pattern, A had five drain columns to B's four, and B's strips ran under two
+more straps, and B read 0.6 Ohm higher at every corner (2.35 % at tt, 3.19 % at
+ff_cold). The 40-sample Monte Carlo of the balanced pair at 0.45 um then gave a
+mismatch figure with a sigma of 0.37 % and 1.28 % in its worst sample. Doubling the
+length and the width halves that spread at the same Ron. These runs were
+``signoff sim`` on trees of this step that were not committed.
+
+The kit's card puts the switch's Ron x W at 7456 Ohm um at ss_hot and the
+square law at 7288 Ohm um, only 2.3 % lower at this point, because the card's
+threshold at VCM is 0.1 V below the square law's and that about cancels the
+mobility loss. The sizing takes the card's figure (``tests/test_sizing.py``).
+The plan's 24 um would give about 309 Ohm by the card, so the switch is
+27.64 um.
+
+Results of the switches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from ``.ci/run`` on commit bd6cda2 in a clean clone on
+2026-12-25 (``signoff run`` on both configurations, signoff 1.6c), on the
+netlists that Magic extracted with wire resistance. The swpair bench holds the
+gate at VDD and both drains 10 mV above the source, with the source at 0 and at
+VCM. ``ron_mismatch_pct`` is the largest |RA - RB| over their mean.
+``topswitch.ron_ohm`` is read at TOP = VCM with the gate at VDD, and
+``leak_na`` is the largest off current into TOP with TOP held at 0, 1.5 and
+3.0 V, which falls at 0 V at every corner.
+
+==================================  ========  ========  ========  ===============
+Figure                              tt        ss_hot    ff_cold   Row
+==================================  ========  ========  ========  ===============
+swpair RA, source at 0 (Ohm)        23.475    37.578    16.069
+swpair RA, source at VCM (Ohm)      60.906    151.39    30.646
+swpair.ron_mismatch_pct (%)         0.053     0.033     0.079     at most 1
+topswitch.ron_ohm (Ohm)             112.41    271.99    61.759    at most 300
+topswitch.leak_na (nA)              0.00095   0.102     0.000026  at most 3.1
+==================================  ========  ========  ========  ===============
+
+The locked row ``pair_match`` is judged at the three corners, and since the
+kit's hv cards carry mismatch (delvto and factuo over the gate area), the
+project row ``pair_match_mc`` holds the same limit over 40 samples at tt, where
+the worst sample reads 0.579 %. The extracted switch reads 2.2 Ohm above the
+card's 269.8 Ohm at ss_hot, so most of the 30 Ohm kept for wiring is left for
+the route to TOP in the block. The leakage is a thirtieth of the droop budget.
+
 Open items
 ----------
 
-The matched switch pair and its ``swpair`` bench come with the switches, so the
-row ``pair_match`` stays open on ``signoff/pending``. The isolated-well nmos of
-the plan is not drawn yet.
+The top plate switch is sized and drawn, but the thd bench that must show its
+term is not built, and neither is the sweep of its width in the thd study.
 
 The top-plate parasitic of the extracted array is large (see Results of the
 full array), and a smaller Metal4 plane under the inner-node plate is the first

@@ -325,9 +325,9 @@ Later reviews of the plan
 
 The later parts of the plan's review (The bootstrap and the pull-down, The reset
 drain's C(V) confirmed by a charge model, and Review of this turn's changes)
-gave findings P1, P2, C1 to C3 and D1 to D5. All but D4 belong to the switches
-and benches that are not built yet. D4 changes the layout check that every new
-cell must pass, so it is entered here first.
+gave findings P1, P2, C1 to C3 and D1 to D5. All but D4 belong to the input
+switch, the drivers and the benches that are not built yet. D4 changes the
+layout check that every new cell must pass, so it is entered here first.
 
 .. list-table::
    :header-rows: 1
@@ -348,5 +348,49 @@ cell must pass, so it is entered here first.
        the net of the cell's VSS port.
      - ``test_isolated_well_tie_joins_its_device`` in
        ``tests/test_layout_check.py``: the tie strapped to its device's source
-       passes, and a floating tie and a tie strapped to VSS fail. The
-       isolated-well nmos itself is not drawn yet.
+       passes, and so does a tie brought out as a port of its own, while a
+       floating tie and a tie strapped to VSS fail. ``tc_mos_iso`` passes the
+       layout check with its tie on its port ``B``, LVS shows ``B`` apart from
+       ``VSS``, and the fault ``iso_tie_float`` in
+       ``signoff/primitives.toml`` drops that port and must be reported.
+
+
+Review of the switches
+----------------------
+
+The review of step 3 (finding S3) and the THD probe before step 5 (finding T1)
+set the top plate switch. S3 put its Ron at 1.5 kOhm at most, and T1 then
+showed that this puts THD at the limit, so the rule is now 300 Ohm at ss_hot.
+The top plate switch is drawn, and the thd bench that must show the term is
+not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S3
+     - The charging current in track lifts TOP by i Ron, which changes Ron, so
+       a small top plate switch adds second harmonic (about -58.7 dBc for a
+       2 um device at ss_hot by hand).
+     - blocks thd below about 3.5 um
+     - Ron bounded at ss_hot, first at 1.5 kOhm and then at 300 Ohm (T1).
+     - The project row ``topswitch_ron`` in ``signoff/frontend.toml`` on the
+       extracted ``tc_topswitch`` at the three corners (see T1). The thd
+       bench is not built; it comes with ``tc_frontend``.
+   * - T1
+     - A 6 um switch (1.18 kOhm at ss_hot) gave -70.8 dBc, against -76.8 dBc
+       with an ideal switch, in the plan's THD probe.
+     - blocks thd
+     - Ron at most 300 Ohm at ss_hot, sized from the kit's card with TOP at
+       VCM (``benches/topswitch_ron.sp``, 7456 Ohm um), not from the square
+       law, with 10 % left for the wiring: 4 fingers of 6.91 um at 0.45 um.
+     - ``topswitch_ron`` holds 271.99 Ohm at ss_hot on the extracted cell
+       (design notes, Switches), ``tests/test_sizing.py`` shows that the
+       sizing takes the card's figure and that the square law gives 2.3 %
+       less, and a width one grid step narrower misses 270 Ohm. The sweep of
+       the switch width in the thd study is not run.

@@ -1,15 +1,13 @@
-"""The signed-off cells of the primitives configuration, each built from the library."""
+"""The signed-off cells of both configurations, each built from the library."""
 import klayout.db as db
 
-from taucap import tech
-from taucap.primitives.draw import box, cut_array, export, port
+from taucap import sizing, tech
+from taucap.primitives.draw import box, cut_array, export, port, terminals
 from taucap.primitives.cap_array import cap_array
 from taucap.primitives.dac_array import dac_array
 from taucap.primitives.guard_ring import guard_ring, tap
-from taucap.primitives.draw import terminals
 from taucap.primitives.mos import mos
 from taucap.primitives.switch_pair import DUMMY_GATE, switch_pair
-from taucap import sizing
 
 
 def new_layout():
@@ -118,7 +116,7 @@ def _ringed_row(layout, name, row, ports):
     export(top, row, trans, ports)
 
     # dummy gates to the wall
-    metal, strap = terminals(row)[DUMMY_GATE]
+    _, strap = terminals(row)[DUMMY_GATE]
     strap = strap.transformed(trans)
     x1, x2 = strap.left * tech.DBU, strap.right * tech.DBU
     wall = guard_ring_width(ring)
@@ -130,6 +128,13 @@ def _ringed_row(layout, name, row, ports):
 def guard_ring_width(ring):
     """Width of a guard ring's wall, from its cell's outline and its inner box at the origin."""
     return -ring.bbox().left * tech.DBU
+
+
+SWPAIR_W = 8.0
+# Gates of 0.9 um, twice the minimum, on twice the fingers halve the Monte Carlo
+# spread at the same Ron.
+SWPAIR_L = 0.9
+SWPAIR_PATTERN = "".join(2 * unit for unit in "ABBABAAB" * 2)
 
 
 def tc_swpair(layout):
@@ -151,12 +156,6 @@ def tc_topswitch(layout):
                       {"A": ("VCM", "TOP"), "B": ("TOP", "TOP")}, {"A": "TOPSW", "B": "TOPSWB"},
                       name="tc_topswitch_row")
     return _ringed_row(layout, "tc_topswitch", row, {"TOP": "TOP", "VCM": "VCM", "TOPSW": "TOPSW", "TOPSWB": "TOPSWB"})
-
-
-SWPAIR_W = 8.0
-# 0.9 um gates, twice the minimum, halve the Monte Carlo spread at the same Ron
-SWPAIR_L = 0.9
-SWPAIR_PATTERN = "".join(2 * unit for unit in "ABBABAAB" * 2)
 
 
 CELLS = {

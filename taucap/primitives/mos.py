@@ -51,7 +51,7 @@ def mos(layout, kind="nmos", w=1.0, l=0.45, fingers=1, name=None, isolated=False
             raise ValueError(f"{value} um is off the {tech.rule('grid')} um grid")
 
     cell = layout.create_cell(name or f"tc_{kind}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p"))
-    pitch = tech.snap(l + 2 * GATE_TO_CONTACT + CONTACT)
+    pitch = _pitch(l)
     columns = [tech.snap(i * pitch) for i in range(fingers + 1)]
     width = columns[-1] + column_width()
 

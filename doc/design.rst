@@ -511,13 +511,15 @@ against ``dnl_corners``.
 Results of the loop
 ~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``tc_dac`` alone. The switches, their charge injection
-and the comparator are not drawn yet, so they will move when ``tc_frontend``
-exists. The corner and 40-sample figures are from ``.ci/run`` on commit
-238ba83 in a clean clone with an empty HOME on 2026-12-25 (signoff 1.6c,
-8 cores). The corner figures equal, to the digits shown, those of the run on
-commit a02b989 before it: at the corners the noise is drawn from seed 1, as
-every run's was then.
+These figures come from ``tc_dac`` alone. The top plate switch is drawn
+(Switches) but is not in these runs, and its channel charge moves code 512
+against the other levels. The input switch and the drivers are not drawn yet,
+so these figures will move when ``tc_frontend`` exists. The comparator stays
+an ideal element of the benches. The corner and 40-sample figures are from
+``.ci/run`` on commit 238ba83 in a clean clone with an empty HOME on
+2026-12-25 (signoff 1.6c, 8 cores). The corner figures equal, to the digits
+shown, those of the run on commit a02b989 before it: at the corners the noise
+is drawn from seed 1, as every run's was then.
 
 ===============================  ==========  ==========  ==========  ===========
 Figure                           tt          ss_hot      ff_cold     Row
@@ -645,7 +647,9 @@ have not computed the levels from the C(V) above, nor split the misses among
 the bits.
 
 The misses are a systematic error of the extracted array at the major
-carries, and the loop on the ``.ac`` weights cannot show them. The
+carries, and the loop on the ``.ac`` weights cannot show them. They were
+measured with an ideal top plate switch, so the drawn switch's channel charge
+comes on top of the +0.090 LSB at code 512 (Switches, Cells). The
 transistor-level ``carry`` bench and its ``carry_model`` row (0.1 LSB) must
 hold them when ``tc_frontend`` exists. The miss is written into the reason of
 the pending row ``frontend:spec:carry_model`` on ``signoff/pending``, since the
@@ -861,6 +865,19 @@ top switch sit in a ptap guard ring with a Metal1 wall, and their dummy gate
 strap runs up to the wall on Metal2. ``TOPSWB`` is a port of the cell for now,
 and the block will make it from ``TOPSW``.
 
+The dummy cancels the switch's channel charge only if that charge splits about
+evenly between ``TOP`` and ``VCM``, so the switch needs a fast gate drive.
+``TOPSW`` falls in at most 0.2 ns, and ``TOPSWB`` rises in at most 0.2 ns once
+``TOPSW`` is low. With a slower fall most of the charge drains to ``VCM`` while
+the dummy still takes its full share from ``TOP``, so the dummy
+over-compensates, most at ff_cold where Ron is lowest. The charge lands on
+``TOP`` once, but it moves ``TOP`` by a different voltage in the MSB test,
+where B10 floats, than in the later tests, so the MSB threshold moves against
+all the others. With a 1 ns fall, DNL at codes 511 and 512 fails its row at
+ff_cold over the Monte Carlo set. This comes from a transient of the extracted
+``tc_dac`` and ``tc_topswitch`` whose deck is not in the repository; the
+``carry`` bench will measure it.
+
 The layout check judges a TOP shape inside a device cell (one that draws gate
 poly itself, such as the top switch's row) as it does one inside a pair cell,
 because TOP reaches the switch's diffusion there and no VSS plane can lie below
@@ -873,7 +890,8 @@ Device                  Cell          Size (W / L, fingers)       Rule that set 
 ======================  ============  ==========================  ==========================================================
 top plate switch        tc_topswitch  27.64 / 0.45 um, 4 x 6.91   Ron at most 300 Ohm at ss_hot with TOP at VCM (finding
                                                                   T1), from the card's 7456 Ohm um (``make sizing``) with
-                                                                  10 % left for the wiring
+                                                                  10 % left for the wiring; gate drive as above, ``TOPSW``
+                                                                  falling in at most 0.2 ns and ``TOPSWB`` rising after it
 its dummy               tc_topswitch  13.82 / 0.45 um, 2 x 6.91   half the switch, to take up its channel charge on TOP
 row end dummies         every row     one finger of the row       the outer fingers see the same neighbours as the inner
                                                                   ones; shorted, gate on VSS
@@ -908,7 +926,7 @@ The figures come from ``.ci/run`` on commit bd6cda2 in a clean clone on
 2026-12-25 (``signoff run`` on both configurations, signoff 1.6c), on the
 netlists that Magic extracted with wire resistance. The swpair bench holds the
 gate at VDD and both drains 10 mV above the source, with the source at 0 and at
-VCM. ``ron_mismatch_pct`` is the largest |RA - RB| over their mean.
+VCM. ``ron_mismatch_pct`` is the largest \|RA - RB\| over their mean.
 ``topswitch.ron_ohm`` is read at TOP = VCM with the gate at VDD, and
 ``leak_na`` is the largest off current into TOP with TOP held at 0, 1.5 and
 3.0 V, which falls at 0 V at every corner.

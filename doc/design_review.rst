@@ -394,3 +394,9 @@ not.
        sizing takes the card's figure and that the square law gives 2.3 %
        less, and a width one grid step narrower misses 270 Ohm. The sweep of
        the switch width in the thd study is not run.
+   * - G1
+     - With a 1 ns TOPSW fall the dummy over-compensates, and DNL at codes 511
+       and 512 exceeds 0.5 LSB at ff_cold.
+     - blocks dnl_mc, carry
+     - TOPSW falls in at most 0.2 ns, TOPSWB rises after it.
+     - Not built: the carry bench.

@@ -829,8 +829,11 @@ The switches are drawn as rows of fingers by ``mos_row`` in
 ``taucap/primitives/mos.py``. Every column of the row has its own net and every
 finger its own gate net, so two devices can share diffusion wherever their
 fingers meet. Each column's Metal1 strip runs down to a Metal2 strap of its net
-below the row, widened to two Via1 columns below the active area, and each
-gate's contact head runs up on Metal1 to a Metal2 strap above it. Every strap
+below the row. Below the active area it widens as far as the space beside a
+wide line allows (M1.e, 0.22 um beside a line wider than 0.3 um over a run
+above 1 um), which holds two Via1 columns from gates of 0.46 um (the swpair's
+0.9 um) and one at the 0.45 um minimum (the top switch). Each gate's contact
+head runs up on Metal1 to a Metal2 strap above it. Every strap
 is a terminal of the cell, so a caller joins the row by name (``terminals``
 gives name, layer and box). ``mos`` itself keeps its one-device drawing, which
 the pair cell's reset nmos and the older test cells use.

@@ -280,6 +280,60 @@ def test_switch_pair_terminals_and_dummies():
     assert terminals(row)["DG"][1].bottom > max(terminals(row)[name][1].top for name in ("GA", "GB"))
 
 
+# the space beside a wide Metal1 line (M1.e): a line wider than M1_e_w keeps M1_e
+# to its neighbours over a parallel run longer than M1_e_cr. The check is not
+# shielded, since a wide part's edge lies on its own Metal1 edge and would hide
+# the neighbour (the kit's deck finds nothing in the old swpair row that way).
+
+def wide_space_pairs(metal1):
+    if metal1.is_empty():
+        raise ValueError("no Metal1 to judge")
+    half = um(tech.rule("M1_e_w")) // 2
+    wide = metal1.sized(-half).sized(half)
+    return metal1.separation_check(wide, um(tech.rule("M1_e")), False, db.Metrics.Projection, None,
+                                   um(tech.rule("M1_e_cr")) + 1, None, False)
+
+
+def two_lines(first, second, space, run):
+    """Two Metal1 lines of the given widths side by side, in um."""
+    region = db.Region(db.Box(0, 0, um(first), um(run)))
+    return region + db.Region(db.Box(um(first + space), 0, um(first + space + second), um(run)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("wide, space, run, found", [
+    (0.31, 0.215, 1.01, True),
+    (0.31, 0.22, 1.01, False),
+    (0.31, 0.215, 1.0, False),
+    (0.30, 0.215, 1.01, False),
+])
+def test_wide_space_limits(order, wide, space, run, found):
+    widths = (wide, 0.2)[::order]
+    assert wide_space_pairs(two_lines(*widths, space, run)).is_empty() != found
+
+
+def test_wide_space_refuses_no_metal():
+    with pytest.raises(ValueError):
+        wide_space_pairs(db.Region())
+
+
+@pytest.mark.parametrize("name", ["tc_swpair", "tc_topswitch"])
+def test_switch_rows_keep_wide_space(name):
+    layout = cells.new_layout()
+    cell = cells.CELLS[name](layout)
+    assert wide_space_pairs(flat(cell, "Metal1")).is_empty()
+
+
+@pytest.mark.parametrize("l, columns", [(0.45, 1), (0.46, 2)])
+def test_row_strips_and_their_via_columns(l, columns):
+    layout = cells.new_layout()
+    row = mos_row(layout, "nmos", 2.0, l, ["S", "D"], ["G"], name="row")
+    assert wide_space_pairs(flat(row, "Metal1")).is_empty()
+    # below the active, each of the two strips holds three Via1 in the 1.15 um of its strap a column
+    strips = [via for via in flat(row, "Via1").each() if via.bbox().top <= 0]
+    assert len(strips) == 2 * columns * 3
+
+
 def test_swpair_pattern_is_balanced():
     columns = orient(cells.SWPAIR_PATTERN, COMMON_SOURCE)
     fingers = list(cells.SWPAIR_PATTERN)

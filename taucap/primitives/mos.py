@@ -226,9 +226,12 @@ def mos_row(layout, kind, w, l, columns, gates, name, strap=ROW_STRAP, outermost
         gate_straps[net] = (y, y + GATE_STRAP)
         y += GATE_STRAP + STRAP_SPACE
 
-    # columns down to their straps; below the active each strip widens to two
-    # Via1 columns, since the contacts and vias are most of a matched pair's wiring
-    half = tech.snap((pitch - tech.rule("M1_b") - 0.03) / 2)
+    # columns down to their straps; below the active each strip widens as far as
+    # the space beside a wide line (M1_e) lets it, since the contacts and vias are
+    # most of a matched pair's wiring. Two Via1 columns fit from a pitch of 0.84 um
+    # (gates of 0.46 um), one at the 0.45 um minimum.
+    grid = tech.rule("grid")
+    half = round(math.floor((pitch - tech.rule("M1_e")) / (2 * grid) + 1e-9) * grid, 6)
     for x, net in zip(xs, columns):
         cut_array(cell, "Cont", x, 0, x + column_width(), w, enclosure=DIFF_END)
         centre = x + column_width() / 2

@@ -925,8 +925,8 @@ The plan's 24 um would give about 309 Ohm by the card, so the switch is
 Results of the switches
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures come from ``.ci/run`` on commit bd6cda2 in a clean clone on
-2026-12-25 (``signoff run`` on both configurations, signoff 1.6c), on the
+The figures come from ``.ci/run`` on commit 164515d in a clean clone on
+2026-12-26 (``signoff run`` on both configurations, signoff 1.6c), on the
 netlists that Magic extracted with wire resistance. The swpair bench holds the
 gate at VDD and both drains 10 mV above the source, with the source at 0 and at
 VCM. ``ron_mismatch_pct`` is the largest \|RA - RB\| over their mean.
@@ -939,15 +939,15 @@ Figure                              tt        ss_hot    ff_cold   Row
 ==================================  ========  ========  ========  ===============
 swpair RA, source at 0 (Ohm)        23.475    37.578    16.069
 swpair RA, source at VCM (Ohm)      60.906    151.39    30.646
-swpair.ron_mismatch_pct (%)         0.053     0.033     0.079     at most 1
-topswitch.ron_ohm (Ohm)             112.41    271.99    61.759    at most 300
+swpair.ron_mismatch_pct (%)         0.054     0.033     0.080     at most 1
+topswitch.ron_ohm (Ohm)             113.30    272.88    62.647    at most 300
 topswitch.leak_na (nA)              0.00095   0.102     0.000026  at most 3.1
 ==================================  ========  ========  ========  ===============
 
 The locked row ``pair_match`` is judged at the three corners, and since the
 kit's hv cards carry mismatch (delvto and factuo over the gate area), the
 project row ``pair_match_mc`` holds the same limit over 40 samples at tt, where
-the worst sample reads 0.579 %. The extracted switch reads 2.2 Ohm above the
+the worst sample reads 0.402 %. The extracted switch reads 3.1 Ohm above the
 card's 269.8 Ohm at ss_hot, so most of the 30 Ohm kept for wiring is left for
 the route to TOP in the block. The leakage is a thirtieth of the droop budget.
 

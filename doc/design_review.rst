@@ -389,7 +389,7 @@ not.
      - Ron at most 300 Ohm at ss_hot, sized from the kit's card with TOP at
        VCM (``benches/topswitch_ron.sp``, 7456 Ohm um), not from the square
        law, with 10 % left for the wiring: 4 fingers of 6.91 um at 0.45 um.
-     - ``topswitch_ron`` holds 271.99 Ohm at ss_hot on the extracted cell
+     - ``topswitch_ron`` holds 272.88 Ohm at ss_hot on the extracted cell
        (design notes, Switches), ``tests/test_sizing.py`` shows that the
        sizing takes the card's figure and that the square law gives 2.3 %
        less, and a width one grid step narrower misses 270 Ohm. The sweep of

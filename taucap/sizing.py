@@ -53,8 +53,8 @@ FINGER_GRID = 0.01e-6
 TOPSW_RON_LIMIT = 300.0
 # We size for 270 Ohm, 10 % under the limit, and leave the rest to the contacts, the Metal1
 # on the fingers and the wiring to TOP and VCM, which the card does not see. The extracted
-# tc_topswitch reads 271.99 Ohm at ss_hot (.ci/run on commit bd6cda2), so the cell takes
-# about 2 Ohm of the 30 and the rest is kept for the route to TOP in the block.
+# tc_topswitch reads 272.88 Ohm at ss_hot (.ci/run on commit 164515d), so the cell takes
+# about 3 Ohm of the 30 and the rest is kept for the route to TOP in the block.
 TOPSW_MARGIN = 0.10
 # Ron x W of 6.91 um fingers at ss_hot with TOP at VCM, in ohm m. benches/topswitch_ron.sp
 # prints 7456 ohm um from the card, only 2.3 % above the square law at this low overdrive.

@@ -282,8 +282,8 @@ def test_switch_pair_terminals_and_dummies():
 
 # the space beside a wide Metal1 line (M1.e): a line wider than M1_e_w keeps M1_e
 # to its neighbours over a parallel run longer than M1_e_cr. The check is not
-# shielded, since a wide part's edge lies on its own Metal1 edge and would hide
-# the neighbour (the kit's deck finds nothing in the old swpair row that way).
+# shielded: a wide part's edge lies on its own Metal1 edge, and a shielded
+# separation, as in the kit's deck, lets that edge hide the neighbour.
 
 def wide_space_pairs(metal1):
     if metal1.is_empty():

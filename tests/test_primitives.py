@@ -329,7 +329,7 @@ def test_row_strips_and_their_via_columns(l, columns):
     layout = cells.new_layout()
     row = mos_row(layout, "nmos", 2.0, l, ["S", "D"], ["G"], name="row")
     assert wide_space_pairs(flat(row, "Metal1")).is_empty()
-    # below the active, each of the two strips holds three Via1 in the 1.15 um of its strap a column
+    # below the active, each strip's Via1 columns hold three cuts each in its 1.15 um strap
     strips = [via for via in flat(row, "Via1").each() if via.bbox().top <= 0]
     assert len(strips) == 2 * columns * 3
 
